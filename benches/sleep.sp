@@ -1,0 +1,65 @@
+madkeep sleep: whole macro asleep at code 7 holding the checkerboard
+* ------------------------------------------------------------------------------
+* sleep.sp         supply current in sleep at code 7
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/madkeep.spice
+.include $ROOT/spice/array.spice
+.include $ROOT/benches/include/pattern.spice
+
+.param rsrc=200 pat=0
+
+Vdd vdd 0 {vdd}
+Xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ we sleep trim0 trim1 trim2 vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
++ q14 q15 vdd 0 madkeep
+
+* Pins in their sleep state: clock, address, data and write enable low
+Rclk clk 0 {rsrc}
+Ra0 a0 0 {rsrc}
+Ra1 a1 0 {rsrc}
+Ra2 a2 0 {rsrc}
+Ra3 a3 0 {rsrc}
+Rwe we 0 {rsrc}
+Rd0 d0 0 {rsrc}
+Rd1 d1 0 {rsrc}
+Rd2 d2 0 {rsrc}
+Rd3 d3 0 {rsrc}
+Rd4 d4 0 {rsrc}
+Rd5 d5 0 {rsrc}
+Rd6 d6 0 {rsrc}
+Rd7 d7 0 {rsrc}
+Rd8 d8 0 {rsrc}
+Rd9 d9 0 {rsrc}
+Rd10 d10 0 {rsrc}
+Rd11 d11 0 {rsrc}
+Rd12 d12 0 {rsrc}
+Rd13 d13 0 {rsrc}
+Rd14 d14 0 {rsrc}
+Rd15 d15 0 {rsrc}
+Rsleep sleep vdd {rsrc}
+Rtrim0 trim0 vdd 10k
+Rtrim1 trim1 vdd 10k
+Rtrim2 trim2 vdd 10k
+Vref vref_src 0 {vdd-0.4}
+Rref vref_src vref 2k
+Cq0 q0 0 20f
+Cq15 q15 0 20f
+
+* The transient starts from the sleeping operating point, so VVSS has
+* settled; its drift over the run is printed to show that it has.
+.meas tran iavg avg i(vdd) from=10u to=20u
+.meas tran vvss_start find v(xdut.vvss) at=0
+.meas tran vvss_end find v(xdut.vvss) at=20u
+
+.control
+save i(vdd) v(xdut.vvss)
+tran 10n 20u 0 0.5u
+let current = -iavg * 1e9
+let drift = abs(vvss_end - vvss_start) * 1000
+let retained = (vdd - vvss_end) * 1000
+echo "current_na = $&current"
+echo "vvss_drift_mv = $&drift"
+echo "retained_mv = $&retained"
+.endc
+.end
