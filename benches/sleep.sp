@@ -9,6 +9,10 @@ madkeep sleep: whole macro asleep at code 7 holding the checkerboard
 
 .param rsrc=200 pat=0
 
+* In sleep VVSS is set by femtoampere leakage of each cell, so the default
+* gmin of 1 pS across every junction would pin it; it is lowered here.
+.options gmin=1e-18
+
 Vdd vdd 0 {vdd}
 Xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + we sleep trim0 trim1 trim2 vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
@@ -44,17 +48,31 @@ Rtrim2 trim2 vdd 10k
 Vref vref_src 0 {vdd-0.4}
 Rref vref_src vref 2k
 Cq0 q0 0 20f
+Cq1 q1 0 20f
+Cq2 q2 0 20f
+Cq3 q3 0 20f
+Cq4 q4 0 20f
+Cq5 q5 0 20f
+Cq6 q6 0 20f
+Cq7 q7 0 20f
+Cq8 q8 0 20f
+Cq9 q9 0 20f
+Cq10 q10 0 20f
+Cq11 q11 0 20f
+Cq12 q12 0 20f
+Cq13 q13 0 20f
+Cq14 q14 0 20f
 Cq15 q15 0 20f
 
 * The transient starts from the sleeping operating point, so VVSS has
 * settled; its drift over the run is printed to show that it has.
-.meas tran iavg avg i(vdd) from=10u to=20u
-.meas tran vvss_start find v(xdut.vvss) at=0
-.meas tran vvss_end find v(xdut.vvss) at=20u
-
 .control
-save i(vdd) v(xdut.vvss)
+save v(vdd) i(vdd) v(xdut.vvss)
 tran 10n 20u 0 0.5u
+let vdd = v(vdd)[0]
+meas tran iavg avg i(vdd) from=10u to=20u
+meas tran vvss_start find v(xdut.vvss) at=0
+meas tran vvss_end find v(xdut.vvss) at=20u
 let current = -iavg * 1e9
 let drift = abs(vvss_end - vvss_start) * 1000
 let retained = (vdd - vvss_end) * 1000

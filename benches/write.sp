@@ -62,18 +62,23 @@ Xo15 bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
 * The cell starts at 1, so the first write is 0 over 1
 .ic v(xcell.q)={vdd} v(xcell.qx)={vdd} v(xcell.qb)=0
 
-* Settled: within 10% of the supply of the final level
-.meas tran twl0 when v(wlf)={vdd/2} rise=1
-.meas tran tq0 when v(xcell.q)={0.1*vdd} fall=1
-.meas tran tqb0 when v(xcell.qb)={0.9*vdd} rise=1
-.meas tran twl1 when v(wlf)={vdd/2} rise=2
-.meas tran tq1 when v(xcell.q)={0.9*vdd} rise=1 td=20n
-.meas tran tqb1 when v(xcell.qb)={0.1*vdd} fall=1 td=20n
-.meas tran q_end find v(xcell.q) at=39n
-
 .control
-save v(wlf) v(xcell.q) v(xcell.qb)
+save v(vdd) v(wlf) v(xcell.q) v(xcell.qb)
 tran 0.01n 40n
+let vdd = v(vdd)[0]
+let vhalf = 0.5 * vdd
+let vlow = 0.1 * vdd
+let vhigh = 0.9 * vdd
+
+* Settled: within 10% of the supply of the final level
+meas tran twl0 when v(wlf)=vhalf rise=1
+meas tran tq0 when v(xcell.q)=vlow fall=1
+meas tran tqb0 when v(xcell.qb)=vhigh rise=1
+meas tran twl1 when v(wlf)=vhalf rise=2
+meas tran tq1 when v(xcell.q)=vhigh rise=1 td=20n
+meas tran tqb1 when v(xcell.qb)=vlow fall=1 td=20n
+meas tran q_end find v(xcell.q) at=39n
+
 let t0 = tq0
 if tqb0 > t0
 let t0 = tqb0

@@ -51,7 +51,7 @@ class Waves:
                 parts.append(f"0 {value}")
             else:
                 before = "{vdd}" if last else "0"
-                parts.append(f"{{{time:.4g}n{shift}}} {before} {{{time + edge_ns:.4g}n{shift}}} {value}")
+                parts.append(f"{{{time:.7g}n{shift}}} {before} {{{time + edge_ns:.7g}n{shift}}} {value}")
             last = level
         body = "\n+ ".join(parts)
         return f"V{pin} {pin}_src 0 pwl(\n+ {body})\nR{pin} {pin}_src {pin} {{rsrc}}"
@@ -115,6 +115,10 @@ def macro_deck():
         "* tsa and tsb are the two sleep lengths, set from the estimate.",
         ".param rsrc=200 est=1 pat=0 rfs=1e15 tsa=1u tsb=1u",
         "",
+        "* In sleep VVSS is set by femtoampere leakage of each cell, so the default",
+        "* gmin of 1 pS across every junction would pin it; it is lowered here.",
+        ".options gmin=1e-18",
+        "",
         "Vdd vdd 0 {vdd}",
         f"Xdut {pins} vdd 0 madkeep",
         "",
@@ -140,39 +144,59 @@ def macro_deck():
     out.append(sleep_src)
     out.append("")
     out.append(".control")
-    out.append("save v(xdut.vvss) i(vfs) " + " ".join(f"v(q{c})" for c in range(COLS)))
-    out.append("let vhalf = vdd / 2")
+    out.append("save v(vdd) v(xdut.vvss) i(vfs) " + " ".join(f"v(q{c})" for c in range(COLS)))
     out.append("")
-    out.append("* Sleep length from the leakage that charges VVSS, for each pattern")
+    out.append("* Operating point of the sleeping macro for each pattern")
     for pattern, name in ((0, "a"), (1, "b")):
         out += [
             f"alterparam pat={pattern}",
-            "alterparam rfs=1e15",
             "reset",
             "op",
-            f"let vop{name} = v(xdut.vvss)",
-            "alterparam rfs=1",
-            "reset",
-            "ac lin 1 1k 1k",
-            f"let cvvss{name} = abs(imag(i(vfs))) / (2 * pi * 1e3)",
-            f"let vend = vop{name} - 5m",
-            "dc vfs 0 $&vend 5m",
-            "let inet = i(vfs)",
-            f"let ileast{name} = vecmin(inet)",
-            f"let ts{name} = 2 * cvvss{name} * 5m * mean(1 / inet) * length(inet)",
+            "let x = v(xdut.vvss)",
+            f"set vop{name} = \"$&x\"",
         ]
     out += [
         "",
-        "if ileasta > 0 & ileastb > 0",
+        "* Sleep length from the leakage that charges VVSS (checkerboard)",
+        "* VVSS capacitance from a 1 kHz probe, then the net charging current at ten",
+        "* points up to 0.9 of the operating point. The time to 0.9 is the integral",
+        "* of C/I, and the tail to 5 mV short of the operating point assumes the",
+        "* current falls linearly to zero there. Twice the sum is slept.",
+        "alterparam pat=0",
+        "alterparam rfs=1",
+        "reset",
+        "ac lin 1 1k 1k",
+        "let cvvss = abs(imag(i(vfs))) / (2 * pi * 1e3)",
+        "let vstep = $vopa / 10",
+        "let vend = 9 * vstep",
+        "dc vfs 0 $&vend $&vstep",
+        "let inet = i(vfs)",
+        "let x = vecmin(inet)",
+        "set ileast = \"$&x\"",
+        "let body = mean(1 / inet) * length(inet) - 0.5 * (1 / inet[0] + 1 / inet[9])",
+        "let tail = (vstep / inet[9]) * ln(vstep / 5m)",
+        "let x = 2 * cvvss * (vstep * body + tail)",
+        "set tsa = \"$&x\"",
+        "set tsb = \"$&x\"",
+        "let x = cvvss * 1e12",
+        "echo \"cvvss_pf = $&x\"",
+    ]
+    out += [
+        "",
+        "if $ileast > 0",
         "alterparam est=0",
         "alterparam pat=1",
         "alterparam rfs=1e15",
-        "alterparam tsa=$&tsa",
-        "alterparam tsb=$&tsb",
+        "alterparam tsa=$tsa",
+        "alterparam tsb=$tsb",
+        "let tsa = $tsa",
+        "let tsb = $tsb",
         "reset",
         f"let tstop = {stop[0]:.6g}n + tsa + tsb",
         "let tmax = 0.1 * (tsa + tsb)",
         "tran 0.05n $&tstop 0 $&tmax",
+        "let vdd = v(vdd)[0]",
+        "let vhalf = vdd / 2",
         "",
         "* Reads after wake",
         "let errors = 0",
@@ -194,8 +218,8 @@ def macro_deck():
         "meas tran vwa find v(xdut.vvss) at=$&twa",
         f"let twb = {wake_b[0] - 0.5:.6g}n + tsa + tsb",
         "meas tran vwb find v(xdut.vvss) at=$&twb",
-        "let gapa = abs(vwa - vopa) * 1000",
-        "let gapb = abs(vwb - vopb) * 1000",
+        "let gapa = abs(vwa - $vopa) * 1000",
+        "let gapb = abs(vwb - $vopb) * 1000",
         "let vvss_gap = gapa",
         "if gapb > gapa",
         "let vvss_gap = gapb",
@@ -266,16 +290,18 @@ def access_deck():
         *(waves.source(pin) for pin in ["clk", "we", "sleep", *(f"a{i}" for i in range(4)),
                                           *(f"d{c}" for c in range(COLS))]),
         "",
-        "* Row 15 is read last; column 15 sits past the whole word-line wire",
-        f".meas tran tclk when v(clk)={{vdd/2}} rise=4",
-        *(f".meas tran tq{c} when v(q{c})={{vdd/2}} fall=1 td={edge:.6g}n" for c in range(COLS)),
-        f".meas tran tras when v(xdut.xarr.ras15_far)={{vdd/2}} rise=1 td={edge:.6g}n",
-        f".meas tran tsae when v(xdut.sae)={{vdd/2}} rise=1 td={edge:.6g}n",
-        f".meas tran vref_min min v(vref) from={edge:.6g}n to={edge + PERIOD_NS / 2:.6g}n",
-        "",
         ".control",
-        "save v(clk) v(vref) v(xdut.xarr.ras15_far) v(xdut.sae) " + " ".join(f"v(q{c})" for c in range(COLS)),
-        f"tran 0.02n {START_NS + 4 * PERIOD_NS:.6g}n",
+        "save v(vdd) v(clk) v(vref) v(xdut.xarr.ras15_far) v(xdut.sae) " + " ".join(f"v(q{c})" for c in range(COLS)),
+        f"tran 0.01n {START_NS + 4 * PERIOD_NS:.6g}n 0 0.5n",
+        "let vdd = v(vdd)[0]",
+        "let vhalf = vdd / 2",
+        "",
+        "* Row 15 is read last; column 15 sits past the whole word-line wire",
+        "meas tran tclk when v(clk)=vhalf rise=4",
+        *(f"meas tran tq{c} when v(q{c})=vhalf fall=1 td={edge:.6g}n" for c in range(COLS)),
+        f"meas tran tras when v(xdut.xarr.ras15_far)=vhalf rise=1 td={edge:.6g}n",
+        f"meas tran tsae when v(xdut.sae)=vhalf rise=1 td={edge:.6g}n",
+        f"meas tran vref_min min v(vref) from={edge:.6g}n to={edge + PERIOD_NS / 2:.6g}n",
         "let tlast = tq0",
         *(f"if tq{c} > tlast\nlet tlast = tq{c}\nend" for c in range(1, COLS)),
         "let tacc = (tlast - tclk) * 1e9",

@@ -1,0 +1,116 @@
+==========================
+madkeep design review
+==========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed by reading, before any circuit existed. Each finding below names the
+case that fails, its severity, the fix that the design carries, and the test or run that covers
+it. A row that is not built yet is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A wide short footer switch leaks as much as the array in sleep and pins VVSS at every code.
+     - high
+     - Two stacked 1/1 um NMOS units, sized for wake recovery. Their off-current is about 6% of
+       the base leg at code 0 (typical corner, 27 C).
+     - runs/vret (switch and base-leg current per code and corner); rows weakest_code and
+       function (pending).
+   * - R2
+     - A clamp of NMOS balancing PMOS leakage moves the other way at the skew corners, and heat
+       moves VVSS by more than the trim range.
+     - high
+     - hvt pull-ups at 0.35 um, so the array leaks mostly through its NMOS, and an eight-high
+       base leg that puts code 0 below the cell's retention edge.
+     - runs/vret (VRET per code at five corners at 27 C and at 70 C); rows weakest_code,
+       retention_svnm and function (pending).
+   * - R3
+     - trimctl's outputs fall with its supply, sleep goes low and a clock glitch writes garbage.
+     - high
+     - Always-on isolation of every trimctl output into the macro.
+     - ctrl bench and reset test (pending, trimctl not built).
+   * - R4
+     - A trim register reset to 0, or a search at 1.98 V, gives a code that loses bits.
+     - high
+     - Trim only in production at 1.62 V and 27 C; power-on value 7.
+     - ctrl bench and the datasheet's trim procedure (pending).
+   * - R5
+     - A short sleep passes a drift test while VVSS is still far below its operating point.
+     - medium-high
+     - The macro testbench takes each sleep length from a leakage estimate at the corner and
+       prints VVSS at wake against the DC operating point of the same sleeping macro.
+     - macro testbench (vvss_gap_mv); row sleep_settled (pending with macro_trim).
+   * - R6
+     - Every run of the rows together costs several times the CI budget.
+     - high
+     - One write, sleep, wake and read per pattern in the macro testbench; core-minutes measured.
+     - CI wall time and core-minutes in the README.
+   * - R7
+     - Precharge overlapping an open access gate writes a 1 over a fresh 0.
+     - high
+     - ctrl ends a write with WAS, then WL, then the write driver, and starts precharge from the
+       far end of a dummy word line.
+     - row function_typ (the inverse pattern writes 0 over 1 in every cell); write testbench.
+   * - R8
+     - A guard added to code 6 wraps to code 0.
+     - medium
+     - Saturate at 7 and raise a clip flag.
+     - ctrl bench (pending, trimctl not built).
+   * - R9
+     - Kickback of sixteen StrongARMs dips the shared vref and a 0 reads as 1.
+     - medium
+     - Four 20 x 20 um MIM plates on vref inside ctrl.
+     - access testbench, all columns reading 0 through a 2 kOhm reference source
+       (vref_dip_mv).
+   * - R10
+     - An always-on replica fires SAE before RAS rises.
+     - high
+     - The replica's read select comes from a dummy row driver built like a real one.
+     - access testbench (ras_to_sae_ns); row function_typ.
+
+2. Cases from the second review
+===============================
+
+The second review worked four cases through the plan. The table gives each case that held and
+what the design now does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix or rule
+     - Covered by
+   * - 1
+     - With floating bitlines, cells holding 0 leak from VVSS into the bitline past the clamp,
+       so VVSS depends on the stored data and an all-ones word sleeps at a weaker code than the
+       checkerboard that set it.
+     - Precharge stays on in sleep and holds every bitline at VDD, with the write drivers off.
+     - runs/vret section 3 (VVSS against pattern, bitlines held and floating).
+   * - 2
+     - A retention edge at codes 3 to 5 leaves too little clamp range for the 70 C guard.
+     - The guard is budgeted in millivolts: the 70 C rise of VVSS plus the VRET needed for
+       60 mV of SVNM. The guard table follows from runs/vret and the model.
+     - runs/vret (27 C and 70 C); guard table pending with the model and trimctl.
+   * - 3
+     - Re-trimming for each mismatch sample gives every weak sample a stronger clamp and hides
+       it from the retention row.
+     - The search runs once per corner with a fixed-seed spread of 256 cells; that code and its
+       VRET serve all 40 samples of the retention testbench.
+     - Row retention_svnm (pending, retention testbench not built).
+   * - 4
+     - A model that misses a leakage path from VVSS passes weakest_code while the transistors
+       keep every bit at code 0.
+     - The trim testbench compares the model's VVSS with the DC operating point of the
+       transistor array and footer at all eight codes at 27 C, 1.62 V, and fails beyond 10 mV.
+     - Row weakest_code (pending, trim testbench not built).
