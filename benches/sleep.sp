@@ -7,11 +7,13 @@ madkeep sleep: whole macro asleep at code 7 holding the checkerboard
 .include $ROOT/spice/array.spice
 .include $ROOT/benches/include/pattern.spice
 
-.param rsrc=200 pat=0
+.param rsrc=200 pat=0 vns=0.9
 
 * In sleep VVSS is set by femtoampere leakage of each cell, so the default
 * gmin of 1 pS across every junction would pin it; it is lowered here.
-.options gmin=1e-18
+* Gear integration, because trapezoidal steps of microseconds ring on the
+* supply current.
+.options gmin=1e-18 method=gear
 
 Vdd vdd 0 {vdd}
 Xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

@@ -20,12 +20,12 @@ Rwen wen_src wen {rsrc}
 Rpch pch_src pchb {rsrc}
 Rdat d_src d {rsrc}
 Vrph rphb 0 {vdd}
-Vslp slp 0 0
+Vact act 0 {vdd}
 
 * Row driver, selected, and the cell at the far end of its lines
 * Each line: 8 fF of wire and 15 other cells' gates (15 fF) at the driver end,
 * 72 Ohm of wire, 8 fF at the far end
-Xrow vdd vdd wphb aphb rphb slp wl wlb was wasb ras vdd 0 rowdrv
+Xrow vdd vdd wphb aphb rphb act wl wlb was wasb ras vdd 0 rowdrv
 Cn1 wl 0 23f
 Cn2 wlb 0 23f
 Cn3 was 0 23f

@@ -104,7 +104,7 @@ def top_netlist():
     out.append("")
     out.append("* Row drivers")
     for r in range(ROWS):
-        out.append(f"Xrow{r} pl{r % 4} ph{r // 4} wphb aphb rphb slp {row_ports(r)} vdd vss rowdrv")
+        out.append(f"Xrow{r} pl{r % 4} ph{r // 4} wphb aphb rphb act {row_ports(r)} vdd vss rowdrv")
     out.append("")
     out.append("* Array")
     array_ports = [*bus("bl", COLS), *(row_ports(r) for r in range(ROWS)), "vdd", "vvss", "vss"]

@@ -2,19 +2,17 @@
 * rowdrv.spice     row decode gate and five row-line drivers
 * ------------------------------------------------------------------------------
 
-.subckt rowdrv pa pb wphb aphb rphb sleep wl wlb was wasb ras vdd vss
+.subckt rowdrv pa pb wphb aphb rphb act wl wlb was wasb ras vdd vss
 
-* Sleep gate
-XM1  slpb sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM2  slpb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Row select, selb = nand(pa, pb, slpb)
+* Row select, selb = nand(pa, pb, act)
+* act is the sleep gate, low in sleep, from ctrl's own sleep buffer, so no row
+* needs an inverter of its own.
 XM3  selb pa   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM4  selb pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM5  selb slpb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM5  selb act  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM6  selb pa   sx1  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XM7  sx1  pb   sx2  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XM8  sx2  slpb vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XM8  sx2  act  vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * Word line, wl = nor(selb, wphb)
 * Each row line carries 16 gates and 80 um of wire (about 35 fF); the 2 um

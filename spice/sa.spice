@@ -7,8 +7,8 @@
 * StrongARM core
 * The bl side (outb) falls when bl is above vref.
 XMtail  tail sae  vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ 0.7 ns from sae to q at ss
-XMinb   midb bl   tail vss sky130_fd_pr__nfet_01v8     w=3    l=0.5  ad=0.87   as=0.87   pd=6.58 ps=6.58 $ area sets offset, 1.5 um2
-XMinr   midr vref tail vss sky130_fd_pr__nfet_01v8     w=3    l=0.5  ad=0.87   as=0.87   pd=6.58 ps=6.58 $ matches its partner
+XMinb   midb bl   tail vss sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58 $ small gate: its kickback must not pull a 22 fF bitline past vref
+XMinr   midr vref tail vss sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58 $ matches its partner
 XMnb    outb outr midb vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.3  ad=0.435  as=0.435  pd=3.58 ps=3.58 $ latch offset referred to input, 0.45 um2
 XMnr    outr outb midr vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.3  ad=0.435  as=0.435  pd=3.58 ps=3.58 $ latch offset referred to input, 0.45 um2
 XMpb    outb outr vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.3  ad=0.435  as=0.435  pd=3.58 ps=3.58 $ latch offset referred to input, 0.45 um2

@@ -48,8 +48,8 @@ def array_deck(pattern, bitlines):
     lines = [
         f"sleep operating point of the array and footer, {pattern}, bitlines {bitlines}",
         "* Junction leakage sets the floor of VVSS, so the default gmin of 1 pS",
-        "* would swamp it and is lowered here.",
-        ".options gmin=1e-18",
+        "* would swamp it, and currents are femtoamperes, so abstol follows.",
+        ".options gmin=1e-18 abstol=1e-17",
         ".include $ROOT/spice/array.spice",
         "",
         "Vdd    vdd    0  {vdd}",
@@ -89,6 +89,8 @@ def array_deck(pattern, bitlines):
             f"echo \"base_c{code}_pa = $&x\"",
             "let x = -1e12 * i(Vdd)",
             f"echo \"supply_c{code}_pa = $&x\"",
+            "let x = 1e12 * (i(Vdd) + i(Vss) + i(Vact) + i(Vt0) + i(Vt1) + i(Vt2))",
+            f"echo \"residual_c{code}_pa = $&x\"",
             "let x = v(xarray.xc0_0.q) - v(xarray.xc0_0.qb)",
             f"echo \"state00_c{code}_v = $&x\"",
             "let x = v(xarray.xc0_1.q) - v(xarray.xc0_1.qb)",
@@ -195,6 +197,10 @@ def svnm_at(table, vret):
 # Report
 # ------------------------------------------------------------------------------
 
+def resolved(run, code):
+    return abs(run[f"residual_c{code}_pa"]) < 0.1 * abs(run[f"footer_c{code}_pa"])
+
+
 def fmt(value, digits):
     return "edge" if value is None else f"{value:.{digits}f}"
 
@@ -213,7 +219,7 @@ def main():
     results = {}
     for corner, temp in CASES:
         benches = ["svnm", "checkerboard_held"]
-        if (corner, temp) in (("tt", 27), ("fs", 27), ("fs", 70)) or corner == "fs":
+        if (corner, temp) in (("tt", 27), ("fs", 27)):
             benches += [n for n in names if n not in benches]
         folders = simulate(benches, corner, temp)
         results[(corner, temp)] = {
@@ -239,17 +245,23 @@ def write_report(results):
         "at that VRET, interpolated on a grid of forced VVSS; 'edge' marks a VRET below the",
         "lowest grid point at which the nominal cell is still bistable.",
         "",
-        "| Corner | Temp (C) | Code | VRET (V) | Switch (pA) | Base leg (pA) | Footer (pA) | Switch/base | Nominal SVNM (mV) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "The residual is the sum of every source's current, which is zero in a solved circuit.",
+        "Where it exceeds a tenth of the footer current the operating point is not resolved at",
+        "femtoampere level, and VRET is shown in parentheses and must not be used.",
+        "",
+        "| Corner | Temp (C) | Code | VRET (V) | Switch (pA) | Base leg (pA) | Footer (pA) | Switch/base | Residual (pA) | Nominal SVNM (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (corner, temp), result in results.items():
         run = result["checkerboard_held"]
         for code in CODES:
             vret = VDD - run[f"vvss_c{code}_v"]
             switch, base = run[f"switch_c{code}_pa"], run[f"base_c{code}_pa"]
+            footer, residual = run[f"footer_c{code}_pa"], run[f"residual_c{code}_pa"]
+            shown = f"{vret:.3f}" if resolved(run, code) else f"({vret:.3f})"
             lines.append(
-                f"| {corner} | {temp} | {code} | {vret:.3f} | {switch:.4f} | {base:.4f} | "
-                f"{run[f'footer_c{code}_pa']:.3f} | {switch / base:.3f} | "
+                f"| {corner} | {temp} | {code} | {shown} | {switch:.4f} | {base:.4f} | "
+                f"{footer:.3f} | {switch / base:.3f} | {residual:.3f} | "
                 f"{fmt(svnm_at(result['svnm'], vret), 0)} |")
     lines += [
         "",
@@ -268,7 +280,7 @@ def write_report(results):
         "## 3. Data and bitlines",
         "",
         "VVSS in V against the stored pattern, with the bitlines held at VDD in sleep (as built)",
-        "and left floating, at codes 0 and 7.",
+        "and left floating, at codes 0 and 7. Parentheses mark unresolved points as above.",
         "",
         "| Corner | Temp (C) | Pattern | Bitlines | VVSS code 0 | VVSS code 7 |",
         "|---|---|---|---|---|---|",
@@ -278,8 +290,10 @@ def write_report(results):
             for bitlines in ("held", "floating"):
                 run = result.get(f"{pattern}_{bitlines}")
                 if run:
+                    cells = [f"{run[f'vvss_c{code}_v']:.3f}" if resolved(run, code)
+                             else f"({run[f'vvss_c{code}_v']:.3f})" for code in (0, 7)]
                     lines.append(f"| {corner} | {temp} | {pattern} | {bitlines} | "
-                                 f"{run['vvss_c0_v']:.3f} | {run['vvss_c7_v']:.3f} |")
+                                 + " | ".join(cells) + " |")
     run = results[("tt", 27)]["checkerboard_held"]
     lines += [
         "",
