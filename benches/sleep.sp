@@ -7,7 +7,7 @@ madkeep sleep: whole macro asleep at code 7 holding the checkerboard
 .include $ROOT/spice/array.spice
 .include $ROOT/benches/include/pattern.spice
 
-.param rsrc=200 pat=0 vns=0.9
+.param rsrc=200 pat=0 vns=0
 
 * In sleep VVSS is set by femtoampere leakage of each cell, so the default
 * gmin of 1 pS across every junction would pin it; it is lowered here.
@@ -43,7 +43,8 @@ Rd12 d12 0 {rsrc}
 Rd13 d13 0 {rsrc}
 Rd14 d14 0 {rsrc}
 Rd15 d15 0 {rsrc}
-Rsleep sleep vdd {rsrc}
+Vsleep sleep_src 0 pwl(0 0 10n 0 10.2n {vdd})
+Rsleep sleep_src sleep {rsrc}
 Rtrim0 trim0 vdd 10k
 Rtrim1 trim1 vdd 10k
 Rtrim2 trim2 vdd 10k
@@ -66,18 +67,22 @@ Cq13 q13 0 20f
 Cq14 q14 0 20f
 Cq15 q15 0 20f
 
-* The transient starts from the sleeping operating point, so VVSS has
-* settled; its drift over the run is printed to show that it has.
+* Settled sleep
+* An operating point of the whole sleeping macro falls back on gmin stepping and
+* lands on a false solution that has lost the pattern, so the macro starts
+* awake, holding the pattern from the nodesets, and sleeps at 10 ns for 100 s.
+* The current is averaged over the last 10 s, and the drift of VVSS over the
+* second half of the run shows that it has settled.
 .control
 save v(vdd) i(vdd) v(xdut.vvss)
-tran 10n 20u 0 0.5u
+tran 1n 100 0 1
 let vdd = v(vdd)[0]
-meas tran iavg avg i(vdd) from=10u to=20u
-meas tran vvss_start find v(xdut.vvss) at=0
-meas tran vvss_end find v(xdut.vvss) at=20u
+meas tran iavg avg i(vdd) from=90 to=100
+meas tran vhalf find v(xdut.vvss) at=50
+let vend = vecmax(v(xdut.vvss))
 let current = -iavg * 1e9
-let drift = abs(vvss_end - vvss_start) * 1000
-let retained = (vdd - vvss_end) * 1000
+let drift = (vend - vhalf) * 1000
+let retained = (vdd - vend) * 1000
 echo "current_na = $&current"
 echo "vvss_drift_mv = $&drift"
 echo "retained_mv = $&retained"

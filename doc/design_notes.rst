@@ -58,22 +58,43 @@ Disabled trim legs with 0.42/2 foot devices carried about a third of the footer'
 code 0, since long devices of the kit have a lower threshold. The foot devices are 1/1 units
 like the switch.
 
-8. Operating points of the sleeping array are not resolved to femtoamperes
-==========================================================================
+8. Operating points of the sleeping macro
+=========================================
 
-The sum of all source currents of the sleeping array and footer should be zero. It is about
-5 pA at every corner, against footer currents of 0.2 to 30 pA, while a single cell solved on
-its own closes to 0.1 fA. The residual is solver tolerance accumulated over 2,600 devices.
-Tightening reltol and vntol made the operating point fail to converge. VRET figures of the
-footer design run are marked where the residual exceeds a tenth of the footer current, and a
-method that resolves the array to femtoamperes is still open.
+An operating point of the whole sleeping macro started from nodesets of the stored pattern
+fell back on gmin stepping and returned VVSS = 1.485 V at the typical corner with every cell
+at the same state, while a transient of the same sleep settled at 1.024 V with the pattern
+intact, and a DC sweep of a probe on VVSS crossed zero near 1.02 V. The unpinned solution is
+false. The macro and sleep testbenches pin VVSS with a 1 ohm probe, where every operating
+point converges, and find the zero of the probe current by Newton steps on its voltage with
+the slope from a 1 Hz AC point. The footer design run still uses unpinned operating points of
+the array and footer; the sum of its source currents, about 5 pA against footer currents of
+0.2 to 30 pA, marks most of its points as unresolved.
 
-9. Testbench slips in ngspice control blocks
-============================================
+9. Metastable registers in a sleeping operating point
+=====================================================
 
-Three slips cost whole runs of the macro testbench. Results of .meas lines are not vectors
+The first sleep testbench drew 130 uA. Its operating point left the slave latch of every
+address and write-enable register at its metastable point, and the half-level address crowbarred
+both predecoders. The registers now start from nodesets at 0, and the testbench draws nanoamperes.
+
+10. Kickback of the StrongARM onto a bitline reading 1
+======================================================
+
+With 3/0.5 um input devices, each StrongARM pulled its own bitline down by 0.3 V when sense
+enable rose, on a bitline of about 22 fF, while vref sat on its decoupling. A bitline reading
+1 then came within 0.1 V of vref during the decision, and a macro run with short sleeps read
+144 bits wrong. The input devices are now 1/0.3 um: the dip is about 60 mV, the vref dip
+fell from 29 mV to 5 mV, and the offset grows by about the square root of five.
+
+11. Testbench slips in ngspice control blocks
+=============================================
+
+Four slips cost whole runs of the macro testbench. Results of .meas lines are not vectors
 inside a control block in batch mode, so every measure is taken with meas in the control
 block. A vector made by let lives in the plot of the last analysis and is gone after the next
 one, so values that cross analyses are kept in variables (set). Edge times of piecewise-linear
 sources after a sleep of microseconds lost their 0.2 ns offsets when printed with four
-significant digits, which made edges of zero width, so times are printed with seven.
+significant digits, which made edges of zero width, so times are printed with seven. A time
+substituted into a meas line is printed with six digits, so a sample 379 ns after a sleep of
+one second was taken at exactly one second; outputs are now sampled by masking the time vector.

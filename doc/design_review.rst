@@ -21,8 +21,9 @@ it. A row that is not built yet is listed in signoff/pending.
    * - R1
      - A wide short footer switch leaks as much as the array in sleep and pins VVSS at every code.
      - high
-     - Two stacked 1/1 um NMOS units, sized for wake recovery. Their off-current is about 6% of
-       the base leg at code 0 (typical corner, 27 C).
+     - Two stacked 1/1 um NMOS units, sized for wake recovery. In the footer design run their
+       off-current is about 6% of the base leg at code 0 (typical corner, 27 C), at an operating
+       point that is not yet resolved to femtoamperes.
      - runs/vret (switch and base-leg current per code and corner); rows weakest_code and
        function (pending).
    * - R2
@@ -46,8 +47,9 @@ it. A row that is not built yet is listed in signoff/pending.
    * - R5
      - A short sleep passes a drift test while VVSS is still far below its operating point.
      - medium-high
-     - The macro testbench takes each sleep length from a leakage estimate at the corner and
-       prints VVSS at wake against the DC operating point of the same sleeping macro.
+     - The macro testbench first sleeps the same macro holding each pattern for 100 s, takes
+       its settled VVSS as the operating point and twice its settling time to 5 mV as the sleep
+       length, and prints VVSS at wake against that operating point.
      - macro testbench (vvss_gap_mv); row sleep_settled (pending with macro_trim).
    * - R6
      - Every run of the rows together costs several times the CI budget.

@@ -29,7 +29,8 @@ def pattern_nodesets():
            "",
            "* The address and write-enable registers hold 0. Without these an operating",
            "* point leaves each slave latch at its metastable point.",
-           *(f".nodeset v(xdut.xctrl.xf{k}.q)=0 v(xdut.xctrl.xf{k}.s1)={{vdd}}" for k in range(5)),
+           *(f".nodeset v({q})=0 v(xdut.xctrl.xf{k}.s1)={{vdd}}"
+             for k, q in enumerate(["xdut.ra0", "xdut.ra1", "xdut.ra2", "xdut.ra3", "xdut.xctrl.weq"])),
            "",
            "* Stored pattern"]
     for r in range(ROWS):
@@ -110,11 +111,7 @@ def macro_deck():
     pins = "clk a0 a1 a2 a3 " + " ".join(f"d{c}" for c in range(COLS)) + " we sleep trim0 trim1 trim2 vref " + \
            " ".join(f"q{c}" for c in range(COLS))
 
-    # The sleep pin starts at s0, high for the operating points of the sleeping macro
     sleep_src = waves.source("sleep")
-    first = wake_a[0]
-    sleep_src = sleep_src.replace("pwl(\n+ 0 0", "pwl(\n+ 0 {s0*vdd}", 1)
-    sleep_src = sleep_src.replace(f"{{{first:.7g}n}} 0 ", f"{{{first:.7g}n}} {{s0*vdd}} ", 1)
 
     out = [
         "madkeep macro: checkerboard and inverse through a settled sleep at code 7",
@@ -127,11 +124,10 @@ def macro_deck():
         ".include $ROOT/benches/include/pattern.spice",
         "",
         "* Bench controls",
-        "* s0 starts the macro asleep for its operating points, pat and vns set the",
-        "* stored pattern and the expected VVSS for the nodesets, vfs and rfs connect",
-        "* the VVSS probe only for the leakage estimate, and tsa and tsb are the two",
-        "* sleep lengths.",
-        ".param rsrc=200 s0=0 pat=0 vns=0 vfs=0 rfs=1e15 tsa=1u tsb=1u",
+        "* ck scales the clock (0 holds it low), pat and vns set the stored pattern",
+        "* and the expected VVSS for the nodesets, and tsa and tsb are the two sleep",
+        "* lengths.",
+        ".param rsrc=200 ck=1 pat=0 vns=0 tsa=1u tsb=1u",
         "",
         "* In sleep VVSS is set by femtoampere leakage of each cell, so the default",
         "* gmin of 1 pS across every junction would pin it; it is lowered here.",
@@ -150,14 +146,12 @@ def macro_deck():
         "",
         "* Next-stage loads",
         *(f"Cq{c} q{c} 0 20f" for c in range(COLS)),
-        "",
-        "* VVSS probe for the leakage estimate",
-        "Vfs fs 0 dc {vfs} ac 1",
-        "Rfs fs xdut.vvss {rfs}",
+
         "",
         "* Inputs",
     ]
-    for pin in ["clk", "we", *(f"a{i}" for i in range(4)), *(f"d{c}" for c in range(COLS))]:
+    out.append(waves.source("clk").replace("{vdd}", "{ck*vdd}"))
+    for pin in ["we", *(f"a{i}" for i in range(4)), *(f"d{c}" for c in range(COLS))]:
         out.append(waves.source(pin))
     out.append(sleep_src)
     out += [
@@ -165,61 +159,51 @@ def macro_deck():
         ".control",
         "save v(vdd) v(xdut.vvss) " + " ".join(f"v(q{c})" for c in range(COLS)),
         "",
-        "* Operating point of the sleeping macro for each pattern",
-        "* Started from nodesets of the stored pattern with VVSS at half the supply;",
-        "* gmin stepping from a cold start lands on a false solution.",
-        "alterparam s0=1",
-        "alterparam vns=0.9",
-        "reset",
-        "op",
-        "let x = v(xdut.vvss)",
-        "set vopa = \"$&x\"",
-        "alterparam pat=1",
-        "alterparam vns=$vopa",
-        "reset",
-        "op",
-        "let x = v(xdut.vvss)",
-        "set vopb = \"$&x\"",
-        "",
-        "* Sleep length from the leakage that charges VVSS",
-        "* The probe holds VVSS at its operating point for one AC point. Its real part",
-        "* is the slope of the net leakage there and its imaginary part the VVSS",
-        "* capacitance. The net leakage falls as VVSS rises and is convex, so C/G",
-        "* times ln(VOP / 5 mV) bounds the rise from 0 to within 5 mV. Twice the",
-        "* bound is slept.",
-        "alterparam pat=0",
-        "alterparam vns=$vopa",
-        "alterparam vfs=$vopa",
-        "alterparam rfs=1",
-        "reset",
-        "ac lin 1 1k 1k",
-        "let y = i(vfs)",
-        "let gslope = abs(real(y))",
-        "let cap = abs(imag(y)) / (2 * pi * 1e3)",
-        "let x = 2 * (cap / gslope) * ln($vopa / 5m)",
-        "set tsa = \"$&x\"",
-        "set tsb = \"$&x\"",
-        "let x = cap * 1e12",
-        "set cvvss = \"$&x\"",
+        "* Settled sleep of each pattern",
+        "* An operating point of the whole sleeping macro falls back on gmin stepping",
+        "* and lands on a false solution that has lost the pattern, so the sleeping",
+        "* operating point is taken from a transient instead. With the clock held",
+        "* low the stored pattern comes from the nodesets, sleep rises at the first",
+        "* sleep edge and is held for a horizon of 100 s. VVSS at the horizon is the",
+        "* operating point, and its drift over the second half of the horizon is",
+        "* printed. The time at which VVSS first comes within 5 mV of the operating",
+        "* point is the settling time, and twice it is slept.",
+        "alterparam ck=0",
+        "alterparam tsa=100",
+    ]
+    for pattern, name in ((0, "a"), (1, "b")):
+        out += [
+            f"alterparam pat={pattern}",
+            "reset",
+            "tran 1n 100 0 1",
+            "let vv = v(xdut.vvss)",
+            "let vend = vecmax(vv)",
+            "let whalf = (time ge 50)",
+            "let x = (vend - vecmin(vv * whalf + 9 * (1 - whalf))) * 1000",
+            f"set drift{name} = \"$&x\"",
+            "let near = (vv ge (vend - 5m))",
+            "let x = 2 * vecmin(time * near + 1e3 * (1 - near))",
+            f"set ts{name} = \"$&x\"",
+            f"set vop{name} = \"$&vend\"",
+        ]
+    out += [
         "",
         "* Write, sleep, wake and read both patterns",
-        "alterparam s0=0",
+        "alterparam ck=1",
         "alterparam pat=1",
-        "alterparam vns=0",
-        "alterparam vfs=0",
-        "alterparam rfs=1e15",
         "alterparam tsa=$tsa",
         "alterparam tsb=$tsb",
         "reset",
         f"let tstop = {stop[0]:.6g}n + $tsa + $tsb",
         "let tmax = 0.1 * ($tsa + $tsb)",
         "tran 0.05n $&tstop 0 $&tmax",
+        "rusage time",
         "let vdd = v(vdd)[0]",
         "let vhalf = vdd / 2",
         "",
         "* Reads after wake",
-        "* Each output is sampled over the last nanosecond before the next clock",
-        "* edge by masking the time vector, which keeps full precision after a",
+        "* Each output is sampled over the low half of the clock before the next",
+        "* read by masking the time vector, which keeps full precision after a",
         "* sleep of seconds. A window without a time point leaves its bits",
         "* unchecked, and every unchecked bit counts as an error.",
         "let errors = 0",
@@ -229,7 +213,7 @@ def macro_deck():
         tvar = f"{t:.6g}n" + (" + $tsa" if "tsa" in s else "") + (" + $tsb" if "tsb" in s else "")
         out += [
             f"let tsample = {tvar}",
-            "let win = (time ge (tsample - 0.5n)) * (time le (tsample + 0.5n))",
+            f"let win = (time ge (tsample - {period / 2 - 1:g}n)) * (time le (tsample + 0.5n))",
             f"let checked = checked + {COLS} * (vecmax(win) gt 0)",
         ]
         for c in range(COLS):
@@ -240,12 +224,12 @@ def macro_deck():
     out += [
         f"let errors = errors + {len(samples) * COLS} - checked",
         "",
-        "* VVSS over the last nanosecond before each wake",
+        "* VVSS over the last twentieth of each sleep",
         f"let twa = {wake_a[0]:.6g}n + $tsa",
-        "let win = (time ge (twa - 1n)) * (time le twa)",
+        "let win = (time ge (twa - 0.05 * $tsa)) * (time le (twa + 0.1n))",
         "let vwa = vecmax(v(xdut.vvss) * win)",
         f"let twb = {wake_b[0]:.6g}n + $tsa + $tsb",
-        "let win = (time ge (twb - 1n)) * (time le twb)",
+        "let win = (time ge (twb - 0.05 * $tsb)) * (time le (twb + 0.1n))",
         "let vwb = vecmax(v(xdut.vvss) * win)",
         "let gapa = abs(vwa - $vopa) * 1000",
         "let gapb = abs(vwb - $vopb) * 1000",
@@ -263,7 +247,8 @@ def macro_deck():
         'echo "vvss_gap_mv = $&vvss_gap"',
         'echo "retained_mv = $&retained"',
         'echo "sleep_ms = $&sleep_ms"',
-        'echo "cvvss_pf = $cvvss"',
+        'echo "drift_a_mv = $drifta"',
+        'echo "drift_b_mv = $driftb"',
         ".endc",
         ".end",
     ]
