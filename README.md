@@ -48,13 +48,13 @@ the run that made it; "signoff sim" stands for `signoff sim signoff/madkeep.toml
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
 | Bits wrong after write, sleep at code 7, wake and read (both patterns) | tt, 1.8 V, 27 C | 0 of 512 | 0 | signoff sim macro --corner tt --samples 0 |
-| VVSS settled in sleep, code 7 | tt, 1.8 V, 27 C | 1.024 V (VRET 0.776 V) | | same run |
+| VRET at wake, code 7 | tt, 1.8 V, 27 C | 0.776 V | | same run |
+| VVSS at wake against its settled value | tt, 1.8 V, 27 C | 5.0 mV | 10 mV (row sleep_settled, at the trimmed code) | same run |
 | Read access from the clock edge | ss, 1.62 V, 0 C / 70 C | 3.29 / 3.36 ns | 10 ns (stretch 6 ns) | signoff sim access --corner ss --samples 0 |
 | RAS to sense enable | ss, 1.62 V, 0 C / 70 C | 0.97 / 1.08 ns | | same run |
 | vref dip at sense, all columns reading 0 | ss, 1.62 V, 0 C / 70 C | 5.3 / 5.6 mV | | same run |
-| Write time from word-line rise, nominal | ss, 1.62 V, 0 C | 0.64 ns | 5 ns | signoff sim write --corner ss --samples 0 |
-| Active hold SVNM, nominal | tt, ss, ff, sf, fs at their corner supply | 666, 652, 687, 504, 714 mV | 400 mV | signoff sim ncurve --corner tt,ss,ff,sf,fs --samples 0 |
-| Active hold SVNM, minimum of 40 samples | sf, 1.62 V, 0 C | 470 mV | 400 mV | signoff sim ncurve --corner sf |
+| Write time from word-line rise, worst of 40 samples at each temperature | ss, 1.62 V, 0 C and 70 C | 0.69 ns | 5 ns | signoff run signoff/madkeep.toml --only spec |
+| Active hold SVNM, minimum of 40 samples at each corner | tt, ss, ff, sf, fs at 1.62 V | 470 mV (at sf) | 400 mV | signoff run signoff/madkeep.toml --only spec |
 | Sleep supply current, code 7 (untrimmed) | tt, 1.8 V, 27 C | 6.6 nA | 40 nA (stretch 15 nA) | signoff sim sleep --corner tt --samples 0 |
 | Transistors in the macro | | 3,965 | 4,000 | python3 scripts/count_devices.py |
 
@@ -64,8 +64,11 @@ the trim search exists. The retained voltage of each clamp code at every corner 
 the footer design run in runs/vret (runs/vret/vret.md), whose operating points are not yet
 resolved to femtoamperes and are marked there.
 
-The whole-macro testbench takes MACRO_TIME of processor time at the typical corner, of which
-the final transient takes TRAN_TIME; CI takes CI_TIME of wall time and CI_CORE core-minutes.
+The whole-macro testbench took 6.0 minutes of processor time at the typical corner in the run
+above, of which the final transient (write, sleep, wake and read of both patterns) took
+241 s, just over the 4 core-minute budget; the rest is parsing and the two settling
+transients that fix the sleep lengths. CI took CI_TIME of wall time and CI_CORE core-minutes
+on this machine.
 
 ## 3. Set-up and use
 
