@@ -47,7 +47,7 @@ the run that made it; "signoff sim" stands for `signoff sim signoff/madkeep.toml
 
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
-| Bits wrong after write, sleep at code 7, wake and read (both patterns) | tt, 1.8 V, 27 C | 0 of 512 | 0 | signoff sim macro --corner tt --samples 0 |
+| Bits wrong after write, sleep at code 7, wake and read (both patterns) | tt, 1.8 V, 27 C | 0 of 512 | 0 | signoff run signoff/madkeep.toml --only spec |
 | VRET at wake, code 7 | tt, 1.8 V, 27 C | 0.776 V | | same run |
 | VVSS at wake against its settled value | tt, 1.8 V, 27 C | 5.0 mV | 10 mV (row sleep_settled, at the trimmed code) | same run |
 | Read access from the clock edge | ss, 1.62 V, 0 C / 70 C | 3.29 / 3.36 ns | 10 ns (stretch 6 ns) | signoff sim access --corner ss --samples 0 |
@@ -64,10 +64,10 @@ the trim search exists. The retained voltage of each clamp code at every corner 
 the footer design run in runs/vret (runs/vret/vret.md), whose operating points are not yet
 resolved to femtoamperes and are marked there.
 
-The whole-macro testbench took 6.0 minutes of processor time at the typical corner in the run
-above, of which the final transient (write, sleep, wake and read of both patterns) took
-241 s, just over the 4 core-minute budget; the rest is parsing and the two settling
-transients that fix the sleep lengths. CI took CI_TIME of wall time and CI_CORE core-minutes
+The final transient of the whole-macro testbench (write, sleep, wake and read of both
+patterns) took 211 s of processor time in the spec run above, inside the 4 core-minute
+budget. The whole testbench, with parsing and the two settling transients that fix the sleep
+lengths, took 6.0 minutes when run alone with `signoff sim`. CI took CI_TIME of wall time and CI_CORE core-minutes
 on this machine.
 
 ## 3. Set-up and use
