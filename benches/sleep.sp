@@ -7,7 +7,7 @@ madkeep sleep: whole macro asleep at code 7 holding the checkerboard
 .include $ROOT/spice/array.spice
 .include $ROOT/benches/include/pattern.spice
 
-.param rsrc=200 pat=0 vns=0
+.param rsrc=200 pat=0 fill=-1 vns=0
 
 * In sleep VVSS is set by femtoampere leakage of each cell, so the default
 * gmin of 1 pS across every junction would pin it; it is lowered here.

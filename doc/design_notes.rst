@@ -98,3 +98,13 @@ sources after a sleep of microseconds lost their 0.2 ns offsets when printed wit
 significant digits, which made edges of zero width, so times are printed with seven. A time
 substituted into a meas line is printed with six digits, so a sample 379 ns after a sleep of
 one second was taken at exactly one second; outputs are now sampled by masking the time vector.
+
+12. Long sleeps depend on the integration method
+================================================
+
+At the typical corner and code 7, the macro's settling transients (trapezoidal steps, reltol
+2e-3) hold VVSS at 1.024 V from 0.5 s to 100 s, while the sleep testbenches (Gear steps,
+default tolerance) reach 1.024 V at 50 s and 1.07 V at 100 s. The retained voltage differs
+by 47 mV between the two, which is more than the 10 mV settling tolerance of the sleep rows.
+The method that gives the true long-term drift of a femtoampere node is not settled, and
+figures of a settled VVSS carry this uncertainty.

@@ -98,7 +98,8 @@ what the design now does about it.
        so VVSS depends on the stored data and an all-ones word sleeps at a weaker code than the
        checkerboard that set it.
      - Precharge stays on in sleep and holds every bitline at VDD, with the write drivers off.
-     - runs/vret section 3 (VVSS against pattern, bitlines held and floating).
+     - Row sleep_data_spread (settled VVSS for all zeros, all ones and the checkerboard at tt
+       and fs); still unmet, because all zeros settle above all ones.
    * - 2
      - A retention edge at codes 3 to 5 leaves too little clamp range for the 70 C guard.
      - The guard is budgeted in millivolts: the 70 C rise of VVSS plus the VRET needed for

@@ -25,6 +25,7 @@ def pattern_nodesets():
     out = ["* " + "-" * 78, "* pattern.spice    stored-state nodesets for the whole array", "* " + "-" * 78,
            GENERATED,
            "* The low nodes start at vns, the expected VVSS, and VVSS itself is set too.",
+           "* fill = 0 or 1 fills the whole array with that value instead of the pattern.",
            ".nodeset v(xdut.vvss)={vns}",
            "",
            "* The address and write-enable registers hold 0. Without these an operating",
@@ -36,8 +37,8 @@ def pattern_nodesets():
     for r in range(ROWS):
         for c in range(COLS):
             cell = f"xdut.xarr.xc{r}_{c}"
-            q = f"{{vns+(vdd-vns)*abs(pat-{checker(r, c, 0)})}}"
-            qb = f"{{vns+(vdd-vns)*abs(pat-{1 - checker(r, c, 0)})}}"
+            q = f"{{vns+(vdd-vns)*(fill<0 ? abs(pat-{checker(r, c, 0)}) : fill)}}"
+            qb = f"{{vns+(vdd-vns)*(fill<0 ? abs(pat-{1 - checker(r, c, 0)}) : 1-fill)}}"
             out.append(f".nodeset v({cell}.q)={q} v({cell}.qx)={q} v({cell}.qb)={qb}")
     return "\n".join(out) + "\n"
 
@@ -127,7 +128,7 @@ def macro_deck():
         "* ck scales the clock (0 holds it low), pat and vns set the stored pattern",
         "* and the expected VVSS for the nodesets, and tsa and tsb are the two sleep",
         "* lengths.",
-        ".param rsrc=200 ck=1 pat=0 vns=0 tsa=1u tsb=1u",
+        ".param rsrc=200 ck=1 pat=0 fill=-1 vns=0 tsa=1u tsb=1u",
         "",
         "* In sleep VVSS is set by femtoampere leakage of each cell, so the default",
         "* gmin of 1 pS across every junction would pin it; it is lowered here.",

@@ -56,6 +56,7 @@ the run that made it; "signoff sim" stands for `signoff sim signoff/madkeep.toml
 | Write time from word-line rise, worst of 40 samples at each temperature | ss, 1.62 V, 0 C and 70 C | 0.69 ns | 5 ns | signoff run signoff/madkeep.toml --only spec |
 | Active hold SVNM, minimum of 40 samples at each corner | tt, ss, ff, sf, fs at 1.62 V | 470 mV (at sf) | 400 mV | signoff run signoff/madkeep.toml --only spec |
 | Sleep supply current, code 7 (untrimmed) | tt, 1.8 V, 27 C | 6.6 nA | 40 nA (stretch 15 nA) | signoff sim sleep --corner tt --samples 0 |
+| Spread of settled VVSS over all zeros, all ones and the checkerboard, code 7 | tt, 1.8 V, 27 C / fs, 1.62 V, 70 C | 11.4 / 35.2 mV | 10 mV (own row, unmet) | signoff sim sleep_pattern --corner tt,fs --samples 0 |
 | Transistors in the macro | | 3,965 | 4,000 | python3 scripts/count_devices.py |
 
 The sleep current above is taken at code 7, the strongest clamp, which bounds the trimmed
