@@ -192,8 +192,8 @@ XM30n  sae    saeb   vss    vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=
 
 * Reference decoupling
 * Sixteen StrongARMs kick about 150 fC into vref together when sae rises.
-* Four 20 x 20 um MIM plates (about 3.2 pF) sit over the logic and hold the
-* dip near 25 mV; one plate alone let vref fall 100 mV at 1.62 V.
+* Four 20 x 20 um MIM plates (about 3.2 pF) sit over the logic; with the
+* first, larger StrongARM inputs one plate let vref fall 100 mV at 1.62 V.
 XCref1 vref   vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCref2 vref   vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCref3 vref   vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
