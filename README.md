@@ -68,9 +68,9 @@ resolved to femtoamperes and are marked there.
 The final transient of the whole-macro testbench (write, sleep, wake and read of both
 patterns) took 211 s of processor time in the spec run above, inside the 4 core-minute
 budget. The whole testbench, with parsing and the two settling transients that fix the sleep
-lengths, took 6.0 minutes when run alone with `signoff sim`. CI (.ci/run on a clean clone) took 724 s
-of wall time on an 8-core machine and 32.2 core-minutes, of which the planted fault's rerun
-of the macro testbench took 305 s.
+lengths, took 6.0 minutes when run alone with `signoff sim`. CI (.ci/run on a clean clone) took 662 s
+of wall time on an 8-core machine and 30.7 core-minutes, of which the planted fault's rerun
+of the macro testbench took 292 s.
 
 ## 3. Set-up and use
 
