@@ -2,28 +2,43 @@
 # Makefile         set-up, main job and tests of the madkeep macro
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+BASE_PYTHON ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists macro test pending clean
+.PHONY: all deps netlists layout macro test pending clean
 
 all: macro
 
-deps:
+# Pinned packages in a virtual environment of the project's own
+deps: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # Generated netlists and decks are committed; this target only checks they are current
 netlists:
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py
-	git diff --exit-code -- spice benches
+	$(PYTHON) layout/gen_cellarray.py
+	git diff --exit-code -- spice benches layout
+
+# Drawn bitcell and its 16 x 16 array (Magic exits 0 on a Tcl error, so the
+# files are checked)
+layout:
+	rm -f build/layout/bitcell.gds build/layout/cellarray.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bitcell.tcl < /dev/null
+	test -s build/layout/bitcell.gds && test -s build/layout/cellarray.gds
 
 # Main job: the whole macro at the typical corner
-macro: deps
+macro: deps layout
 	signoff sim signoff/madkeep.toml macro --corner tt --samples 0
 
 # Tests: the extractor's own tests, then every configuration whole
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending

@@ -23,13 +23,13 @@ Vrph rphb 0 {vdd}
 Vact act 0 {vdd}
 
 * Row driver, selected, and the cell at the far end of its lines
-* Each line: 8 fF of wire and 15 other cells' gates (15 fF) at the driver end,
-* 72 Ohm of wire, 8 fF at the far end
+* Each line: 8 fF of wire at the driver end, 72 Ohm of wire, 8 fF at the far
+* end, and the fifteen other cells of the row at the driver end
 Xrow vdd vdd wphb aphb rphb act wl wlb was wasb ras vdd 0 rowdrv
-Cn1 wl 0 23f
-Cn2 wlb 0 23f
-Cn3 was 0 23f
-Cn4 wasb 0 23f
+Cn1 wl 0 8f
+Cn2 wlb 0 8f
+Cn3 was 0 8f
+Cn4 wasb 0 8f
 Rw1 wl wlf 72
 Rw2 wlb wlbf 72
 Rw3 was wasf 72
@@ -38,32 +38,103 @@ Cf1 wlf 0 8f
 Cf2 wlbf 0 8f
 Cf3 wasf 0 8f
 Cf4 wasbf 0 8f
-Xcell bl wlf wlbf wasf wasbf ras vdd 0 0 bitcell
+Xcell bl wlf wlbf wasf wasbf ras vdd vvssc 0 bitcell
+
+* The rest of the row, written together with the cell
+* Each column: its own driver and 23.6 fF of bitline wire and idle junctions.
+Xr1   bl1   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr2   bl2   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr3   bl3   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr4   bl4   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr5   bl5   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr6   bl6   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr7   bl7   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr8   bl8   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr9   bl9   wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr10  bl10  wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr11  bl11  wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr12  bl12  wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr13  bl13  wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr14  bl14  wl wlb was wasb ras vdd vvssc 0 bitcell
+Xr15  bl15  wl wlb was wasb ras vdd vvssc 0 bitcell
+Xk1   bl1   pchb wen d vdd 0 colper
+Xk2   bl2   pchb wen d vdd 0 colper
+Xk3   bl3   pchb wen d vdd 0 colper
+Xk4   bl4   pchb wen d vdd 0 colper
+Xk5   bl5   pchb wen d vdd 0 colper
+Xk6   bl6   pchb wen d vdd 0 colper
+Xk7   bl7   pchb wen d vdd 0 colper
+Xk8   bl8   pchb wen d vdd 0 colper
+Xk9   bl9   pchb wen d vdd 0 colper
+Xk10  bl10  pchb wen d vdd 0 colper
+Xk11  bl11  pchb wen d vdd 0 colper
+Xk12  bl12  pchb wen d vdd 0 colper
+Xk13  bl13  pchb wen d vdd 0 colper
+Xk14  bl14  pchb wen d vdd 0 colper
+Xk15  bl15  pchb wen d vdd 0 colper
+Cb1   bl1   0 23.6f
+Cb2   bl2   0 23.6f
+Cb3   bl3   0 23.6f
+Cb4   bl4   0 23.6f
+Cb5   bl5   0 23.6f
+Cb6   bl6   0 23.6f
+Cb7   bl7   0 23.6f
+Cb8   bl8   0 23.6f
+Cb9   bl9   0 23.6f
+Cb10  bl10  0 23.6f
+Cb11  bl11  0 23.6f
+Cb12  bl12  0 23.6f
+Cb13  bl13  0 23.6f
+Cb14  bl14  0 23.6f
+Cb15  bl15  0 23.6f
+
+* VVSS: the row's cells at the far end of 72 Ohm of grid, the array's other
+* 225 cells (about 0.5 fF of source junction each) and 60 fF of grid on the
+* footer side, then the footer awake
+Rvv vvssc vvss 72
+Ccells vvss 0 112f
+Cgrid vvss 0 60f
+Xfoot vvss vdd vdd vdd vdd vdd 0 footer
 
 * The column: driver, 13.6 fF of bitline wire and fifteen idle cells
 Xcol bl pchb wen d vdd 0 colper
 Cbl bl 0 13.6f
-Xo1  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo2  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo3  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo4  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo5  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo6  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo7  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo8  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo9  bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo10 bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo11 bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo12 bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo13 bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo14 bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
-Xo15 bl 0 vdd 0 vdd 0 vdd 0 0 bitcell
+Xo1  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo2  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo3  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo4  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo5  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo6  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo7  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo8  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo9  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo10 bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo11 bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo12 bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo13 bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo14 bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
+Xo15 bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
 
-* The cell starts at 1, so the first write is 0 over 1
+* The row starts at 1, so the first write is 0 over 1 in every cell
 .ic v(xcell.q)={vdd} v(xcell.qx)={vdd} v(xcell.qb)=0
+.ic v(xr1.q)={vdd} v(xr1.qx)={vdd} v(xr1.qb)=0
+.ic v(xr2.q)={vdd} v(xr2.qx)={vdd} v(xr2.qb)=0
+.ic v(xr3.q)={vdd} v(xr3.qx)={vdd} v(xr3.qb)=0
+.ic v(xr4.q)={vdd} v(xr4.qx)={vdd} v(xr4.qb)=0
+.ic v(xr5.q)={vdd} v(xr5.qx)={vdd} v(xr5.qb)=0
+.ic v(xr6.q)={vdd} v(xr6.qx)={vdd} v(xr6.qb)=0
+.ic v(xr7.q)={vdd} v(xr7.qx)={vdd} v(xr7.qb)=0
+.ic v(xr8.q)={vdd} v(xr8.qx)={vdd} v(xr8.qb)=0
+.ic v(xr9.q)={vdd} v(xr9.qx)={vdd} v(xr9.qb)=0
+.ic v(xr10.q)={vdd} v(xr10.qx)={vdd} v(xr10.qb)=0
+.ic v(xr11.q)={vdd} v(xr11.qx)={vdd} v(xr11.qb)=0
+.ic v(xr12.q)={vdd} v(xr12.qx)={vdd} v(xr12.qb)=0
+.ic v(xr13.q)={vdd} v(xr13.qx)={vdd} v(xr13.qb)=0
+.ic v(xr14.q)={vdd} v(xr14.qx)={vdd} v(xr14.qb)=0
+.ic v(xr15.q)={vdd} v(xr15.qx)={vdd} v(xr15.qb)=0
 
 .control
-save v(vdd) v(wlf) v(xcell.q) v(xcell.qb)
+save v(vdd) v(wlf) v(xcell.q) v(xcell.qb) v(vvssc)
 tran 0.01n 40n
 let vdd = v(vdd)[0]
 let vhalf = 0.5 * vdd
@@ -94,9 +165,12 @@ if w1 > tw
 let tw = w1
 end
 let held = q_end / vdd
+meas tran vvss_peak max v(vvssc) from=0 to=40n
+let bump = vvss_peak * 1000
 echo "twrite_ns = $&tw"
 echo "twrite0_ns = $&w0"
 echo "twrite1_ns = $&w1"
 echo "final_q_ratio = $&held"
+echo "vvss_bump_mv = $&bump"
 .endc
 .end
