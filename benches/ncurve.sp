@@ -11,13 +11,16 @@ Vwas    was   0  0
 Vwasb   wasb  0  {vdd}
 Vras    ras   0  0
 
-* Two copies, one forced at q and one at qb
-Xq   bl wl wlb was wasb ras vdd 0 0 bitcell
-Xqb  bl wl wlb was wasb ras vdd 0 0 bitcell
+Xcell bl wl wlb was wasb ras vdd 0 0 bitcell
 
-* The sources reach the storage nodes by their flattened names.
-Vq   xq.q    0  0
-Vqb  xqb.qb  0  0
+* Forcing sources
+* Both N-curves come from the same cell, so that under mismatch they belong
+* to one sample. Each source reaches its node through a resistor that is
+* switched between 1 mOhm and 1 POhm, which leaks under 2 fA while idle.
+Vq   fq    0  0
+Vqb  fqb   0  0
+Rq   fq    xcell.q   1m
+Rqb  fqb   xcell.qb  1e15
 
 .control
 save i(Vq) i(Vqb)
@@ -31,6 +34,8 @@ let iin = -i(Vq)
 wrdata ncurve_q.dat iin
 
 * Forced qb
+alter Rq 1e15
+alter Rqb 1m
 dc Vqb 0 $&top 0.5m
 let iin = -i(Vqb)
 wrdata ncurve_qb.dat iin
