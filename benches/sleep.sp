@@ -8,15 +8,15 @@ madkeep sleep: whole macro asleep at code 7 holding the checkerboard
 * Settled sleep
 * An operating point of the whole sleeping macro falls back on gmin stepping and
 * lands on a false solution that has lost the pattern, so the macro starts
-* awake, holding the pattern from the nodesets, and sleeps at 10 ns for 100 s.
-* The current is averaged over the last 10 s, and the drift of VVSS over the
-* second half of the run shows that it has settled.
+* awake, holding the pattern from the nodesets, and sleeps at 10 ns for 20 ms,
+* twice the settling time of the footer. The current is averaged over the last
+* 2 ms, and the drift of VVSS over the second half shows that it has settled.
 .control
 save v(vdd) i(vdd) v(xdut.vvss)
-tran 1n 100 0 1
+tran 1n 20m 0 10u
 let vdd = v(vdd)[0]
-meas tran iavg avg i(vdd) from=90 to=100
-meas tran vhalf find v(xdut.vvss) at=50
+meas tran iavg avg i(vdd) from=18m to=20m
+meas tran vhalf find v(xdut.vvss) at=10m
 let vend = vecmax(v(xdut.vvss))
 let current = -iavg * 1e9
 let drift = (vend - vhalf) * 1000

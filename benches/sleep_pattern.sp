@@ -9,22 +9,23 @@ madkeep sleep_pattern: settled VVSS of the sleeping macro against the stored dat
 * The bitlines are held at VDD in sleep, so no cell holding 0 can leak from
 * VVSS into a bitline past the clamp, and VVSS must not depend on the data.
 * Each run starts awake with the fill from the nodesets, sleeps at 10 ns and
-* is held for 100 s; VVSS at the end is its settled value.
+* is held for 20 ms, twice the settling time of the footer; VVSS at the end
+* is its settled value.
 .control
 save v(xdut.vvss)
 alterparam fill=0
 reset
-tran 1n 100 0 1
+tran 1n 20m 0 10u
 let x = vecmax(v(xdut.vvss))
 set vzeros = "$&x"
 alterparam fill=1
 reset
-tran 1n 100 0 1
+tran 1n 20m 0 10u
 let x = vecmax(v(xdut.vvss))
 set vones = "$&x"
 alterparam fill=-1
 reset
-tran 1n 100 0 1
+tran 1n 20m 0 10u
 let x = vecmax(v(xdut.vvss))
 set vchecker = "$&x"
 

@@ -23,25 +23,19 @@ Vrph rphb 0 {vdd}
 Vact act 0 {vdd}
 
 * Row driver, selected, and the cell at the far end of its lines
-* Each line: 8 fF of wire at the driver end, 72 Ohm of wire, 8 fF at the far
-* end, and the fifteen other cells of the row at the driver end
+* The drawn cells carry the row lines' capacitance; 87 Ohm is the drawn line's
+* resistance, and the fifteen other cells of the row sit at the driver end.
 Xrow vdd vdd wphb aphb rphb act wl wlb was wasb ras vdd 0 rowdrv
-Cn1 wl 0 8f
-Cn2 wlb 0 8f
-Cn3 was 0 8f
-Cn4 wasb 0 8f
-Rw1 wl wlf 72
-Rw2 wlb wlbf 72
-Rw3 was wasf 72
-Rw4 wasb wasbf 72
-Cf1 wlf 0 8f
-Cf2 wlbf 0 8f
-Cf3 wasf 0 8f
-Cf4 wasbf 0 8f
+Rw1 wl wlf 87
+Rw2 wlb wlbf 87
+Rw3 was wasf 87
+Rw4 wasb wasbf 87
 Xcell bl wlf wlbf wasf wasbf ras vdd vvssc 0 bitcell
 
 * The rest of the row, written together with the cell
-* Each column: its own driver and 23.6 fF of bitline wire and idle junctions.
+* Each column: its own driver, and for the fifteen idle cells that are not
+* instantiated, 17.6 fF of drawn bitline, 10 fF of junctions and 2 fF of wire
+* to the periphery.
 Xr1   bl1   wl wlb was wasb ras vdd vvssc 0 bitcell
 Xr2   bl2   wl wlb was wasb ras vdd vvssc 0 bitcell
 Xr3   bl3   wl wlb was wasb ras vdd vvssc 0 bitcell
@@ -72,21 +66,21 @@ Xk12  bl12  pchb wen d vdd 0 colper
 Xk13  bl13  pchb wen d vdd 0 colper
 Xk14  bl14  pchb wen d vdd 0 colper
 Xk15  bl15  pchb wen d vdd 0 colper
-Cb1   bl1   0 23.6f
-Cb2   bl2   0 23.6f
-Cb3   bl3   0 23.6f
-Cb4   bl4   0 23.6f
-Cb5   bl5   0 23.6f
-Cb6   bl6   0 23.6f
-Cb7   bl7   0 23.6f
-Cb8   bl8   0 23.6f
-Cb9   bl9   0 23.6f
-Cb10  bl10  0 23.6f
-Cb11  bl11  0 23.6f
-Cb12  bl12  0 23.6f
-Cb13  bl13  0 23.6f
-Cb14  bl14  0 23.6f
-Cb15  bl15  0 23.6f
+Cb1   bl1   0 29.6f
+Cb2   bl2   0 29.6f
+Cb3   bl3   0 29.6f
+Cb4   bl4   0 29.6f
+Cb5   bl5   0 29.6f
+Cb6   bl6   0 29.6f
+Cb7   bl7   0 29.6f
+Cb8   bl8   0 29.6f
+Cb9   bl9   0 29.6f
+Cb10  bl10  0 29.6f
+Cb11  bl11  0 29.6f
+Cb12  bl12  0 29.6f
+Cb13  bl13  0 29.6f
+Cb14  bl14  0 29.6f
+Cb15  bl15  0 29.6f
 
 * VVSS: the row's cells at the far end of 72 Ohm of grid, the array's other
 * 225 cells (about 0.5 fF of source junction each) and 60 fF of grid on the
@@ -96,9 +90,9 @@ Ccells vvss 0 112f
 Cgrid vvss 0 60f
 Xfoot vvss vdd vdd vdd vdd vdd 0 footer
 
-* The column: driver, 13.6 fF of bitline wire and fifteen idle cells
+* The column: driver, 2 fF of wire to the periphery and fifteen idle cells
 Xcol bl pchb wen d vdd 0 colper
-Cbl bl 0 13.6f
+Cbl bl 0 2f
 Xo1  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
 Xo2  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
 Xo3  bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell

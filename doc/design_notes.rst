@@ -108,3 +108,37 @@ default tolerance) reach 1.024 V at 50 s and 1.07 V at 100 s. The retained volta
 by 47 mV between the two, which is more than the 10 mV settling tolerance of the sleep rows.
 The method that gives the true long-term drift of a femtoampere node is not settled, and
 figures of a settled VVSS carry this uncertainty.
+
+13. Transient stop time printed with six digits
+===============================================
+
+A 20 ns clock in the first macro testbench left the inverse pattern's sample windows empty.
+The stop time of the final transient, about one second of sleep plus 1.36 us of cycles, was
+passed to the tran line through a control-block substitution that prints six significant
+digits, so the run ended at 0.994644 s, 1.36 us early, before any read after the second wake.
+At a 10 ns clock the rounding happened to fall after the last read, and at the slow corner,
+with 19 s of sleep, it cut the second pattern's reads as well. Every time in the macro
+testbench is now written out by its generator with twelve significant digits, and a
+breakpoint source puts a time point at the end of every sample window.
+
+14. StrongARM decisions inside one time step
+============================================
+
+With trapezoidal steps and a relative tolerance of 3e-3, the macro testbench at the typical
+corner read the 1s of ten whole words as 0 (176 bits), and with 2e-3 and a looser voltage
+tolerance 132 bits. The saved waveforms show a column with its bitline at 1.82 V against a
+vref of 1.40 V whose StrongARM regenerated the wrong way, because a single step of 0.2 ns
+spanned the rise of sense enable and the whole regeneration. This is the pattern of whole
+words that read every 1 as 0 at several corners in the first build. The macro testbench now
+uses Gear integration at 2e-3, which read both patterns without error at tt and ss, and the
+access and read-path testbenches hold the step to 50 ps.
+
+15. Data latch keeper held against the pass gate
+================================================
+
+Under mismatch at ss, 7 of 8 samples of the access testbench read a 1 as 0 in one or two
+columns. The read path was not at fault: a write-data latch in ctrl held its node at 0.73 V
+with the data pin at 1.61 V, below its inverter's trip point, so the write put a 0 into the
+cell. The latch's keeper, a long inverter, pulled down at full strength while the pass gate
+pulled up. The keeper's pull-down now has a series device that opens while the latch is
+transparent.

@@ -9,23 +9,30 @@ from pathlib import Path
 ROWS = 16
 COLS = 16
 
-# Wire load estimates
-# The cell is taken as 5.0 um along the row and 3.0 um along the column, and
-# every routed line as 0.2 fF/um (metal 1 to 3, fringe and coupling included).
-CELL_X_UM = 5.0
-CELL_Y_UM = 3.0
+# Wire loads
+# The drawn cell (6.10 um along the row, 3.83 um along the column) carries its
+# own share of every bitline, row line and VVSS line, which the extracted cell
+# brings. What stays here is the wiring outside the array, at 0.2 fF/um, and
+# the resistance of each row line, which extraction leaves out: 97.6 um of
+# 0.14 um metal 2 at 0.125 Ohm per square.
+CELL_X_UM = 6.10
+CELL_Y_UM = 3.83
 WIRE_FF_PER_UM = 0.2
-WIRE_OHM_PER_UM = 0.9
-BITLINE_FF = WIRE_FF_PER_UM * (ROWS * CELL_Y_UM + 10.0)
-ROWLINE_FF = WIRE_FF_PER_UM * COLS * CELL_X_UM
-ROWLINE_OHM = WIRE_OHM_PER_UM * COLS * CELL_X_UM
-VVSS_FF = 60.0
+BITLINE_FF = WIRE_FF_PER_UM * 10.0
+ROWLINE_OHM = 0.125 * COLS * CELL_X_UM / 0.14
+VVSS_FF = 20.0
 PERIPHERY_FF_PER_LINE = WIRE_FF_PER_UM * COLS * CELL_X_UM
 DECODE_FF_PER_LINE = WIRE_FF_PER_UM * ROWS * CELL_Y_UM
+# Wiring that the extracted cell carries, for the dummy row and the replica
+# column, which have no drawn cells (signoff run signoff/bitcell.toml)
+CELL_ROWLINE_FF = 1.9
+CELL_BITLINE_FF = 1.1
 # Dummy row lines carry the 16 gates of a real row as an estimate, 1 fF each
 DUMMY_GATES_FF = 16.0
+DUMMY_LINE_FF = DUMMY_GATES_FF + CELL_ROWLINE_FF * COLS
 # Replica bitline misses the 32 access-gate junctions of a real column
 REPLICA_JUNCTION_FF = 10.0
+REPLICA_FF = BITLINE_FF + CELL_BITLINE_FF * ROWS + REPLICA_JUNCTION_FF
 VREF_WIRE_FF = 60.0
 
 HEADER = """\
@@ -60,14 +67,13 @@ def array_netlist():
     out = [HEADER.format(name="array.spice", what="16 x 16 bitcell array with wire loads"), ""]
     out.append(wrap(f".subckt array {bitlines} {rows} vdd vvss vss".split()))
     out.append("")
-    out.append("* Row lines: driver end, series wire, far end; columns 8 to 15 sit past the wire")
+    out.append("* Row lines: resistance of the drawn line; columns 8 to 15 sit past it")
     for r in range(ROWS):
         for line in ROW_LINES:
-            out.append(f"Cn_{line}{r} {line}{r} vss {ROWLINE_FF / 2:.2f}f")
             out.append(f"Rw_{line}{r} {line}{r} {line}{r}_far {ROWLINE_OHM:.1f}")
-            out.append(f"Cf_{line}{r} {line}{r}_far vss {ROWLINE_FF / 2:.2f}f")
     out.append("")
-    out.append(f"* Bitlines, {BITLINE_FF:.1f} fF each; VVSS grid, {VVSS_FF:.0f} fF")
+    out.append(f"* Bitlines to the periphery, {BITLINE_FF:.1f} fF each; VVSS trunk to the footer, "
+               f"{VVSS_FF:.0f} fF")
     for c in range(COLS):
         out.append(f"Cb_{c} bl{c} vss {BITLINE_FF:.2f}f")
     out.append(f"Cvvss vvss vss {VVSS_FF:.1f}f")
@@ -128,16 +134,16 @@ def top_netlist():
     out.append(f"Cw_act act vss {DECODE_FF_PER_LINE:.2f}f")
     out.append(f"Cw_vref vref vss {VREF_WIRE_FF:.1f}f")
     out.append("")
-    out.append(f"* Dummy row: wire as a real row plus {DUMMY_GATES_FF:.0f} fF of gate estimate; "
+    out.append(f"* Dummy row: wiring as a drawn row plus {DUMMY_GATES_FF:.0f} fF of gate estimate; "
                "dwlf is the far end of its word line")
     for line in ["dwl", "dwlb", "dwas", "dwasb"]:
         far = "dwlf" if line == "dwl" else f"{line}_far"
-        out.append(f"Cn_{line} {line} vss {(ROWLINE_FF + DUMMY_GATES_FF) / 2:.2f}f")
+        out.append(f"Cn_{line} {line} vss {DUMMY_LINE_FF / 2:.2f}f")
         out.append(f"Rw_{line} {line} {far} {ROWLINE_OHM:.1f}")
-        out.append(f"Cf_{line} {far} vss {(ROWLINE_FF + DUMMY_GATES_FF) / 2:.2f}f")
-    out.append(f"Cw_dras dras vss {ROWLINE_FF:.2f}f")
-    out.append(f"* Replica bitline: wire as a real one plus {REPLICA_JUNCTION_FF:.0f} fF for missing junctions")
-    out.append(f"Cw_rbl rbl vss {BITLINE_FF + REPLICA_JUNCTION_FF:.2f}f")
+        out.append(f"Cf_{line} {far} vss {DUMMY_LINE_FF / 2:.2f}f")
+    out.append(f"Cw_dras dras vss {CELL_ROWLINE_FF * COLS:.2f}f")
+    out.append(f"* Replica bitline: wire as a drawn one plus {REPLICA_JUNCTION_FF:.0f} fF for missing junctions")
+    out.append(f"Cw_rbl rbl vss {REPLICA_FF:.2f}f")
     out.append(".ends madkeep")
     return "\n".join(out) + "\n"
 

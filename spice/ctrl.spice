@@ -23,15 +23,18 @@ XM14   s1g    q      vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 .ends ctrl_dff
 
 * Data latch, transparent while en is high; q is the storage node itself
-* The feedback inverter is long and weak, so the input gate overrides it
-* without a clocked stage (the pin drives d through its own buffer).
+* The keeper is long and weak, and its pull-down is cut while the latch is
+* transparent: a keeper that pulled down at full strength held q below the
+* input inverter's trip point against the pass gate in some mismatch samples
+* at ss. The pull-up needs no cut, being a PMOS against an NMOS pass device.
 .subckt ctrl_dlat d q en enb vdd vss
 XM1    d      en     q      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM2    d      enb    q      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM3p   qb     q      vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM3n   qb     q      vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM4p   q      qb     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM4n   q      qb     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4n   q      qb     kn     vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM5n   kn     enb    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ctrl_dlat
 
 .subckt ctrl clk a0 a1 a2 a3
@@ -181,19 +184,33 @@ XR10   rr     vdd    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XRL    rbl    vss    vss    vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 
 * Sense enable, sae = rd & !rbl
-XM28p  rblb   rbl    vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM28n  rblb   rbl    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM29a  saeb   rblb   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM29b  saeb   rd     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM29c  saeb   rblb   sex    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM29d  sex    rd     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM30p  sae    saeb   vdd    vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM30n  sae    saeb   vss    vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The rbl inverter trips low (about 0.37 V at ss), so sense enable waits until
+* the replica, and with it a bitline reading 0, has fallen most of the way.
+* This adds about 0.18 ns to access at ss and takes the worst swing past vref
+* at sense enable from about 7 sigma to the 10.6 below.
+*
+* Read margin at sense enable, ss and 70 C (readpath bench, 40 samples)
+*   bitline reading 0, below vref       935 mV mean
+*     replica and sense timing           62 mV sigma
+*     read stack                         59 mV sigma
+*   bitline reading 1, above vref       411 mV mean, 1 mV sigma
+*   StrongARM offset                     20 mV sigma (unit bench, ss)
+*   StrongARM noise, .noise estimate    4.4 mV rms (unit bench, ss, 70 C)
+*   reading 0                          10.6 sigma, 9.4 at vref = VDD - 0.5 V
+*   reading 1                          20.0 sigma, 15.2 at vref = VDD - 0.3 V
+XM28p  rblb   rbl    vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, weak side of a low trip point
+XM28n  rblb   rbl    vss    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three times the PMOS, trips near 0.23 VDD
+XM29a  saeb   rblb   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND2, 2x minimum
+XM29b  saeb   rd     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND2, 2x minimum
+XM29c  saeb   rblb   sex    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of two, 2x minimum
+XM29d  sex    rd     vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of two, 2x minimum
+XM30p  sae    saeb   vdd    vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sixteen StrongARM tails and the sae wire
+XM30n  sae    saeb   vss    vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS, the falling edge is not critical
 
 * Reference decoupling
-* Sixteen StrongARMs kick about 150 fC into vref together when sae rises.
-* Four 20 x 20 um MIM plates (about 3.2 pF) sit over the logic; with the
-* first, larger StrongARM inputs one plate let vref fall 100 mV at 1.62 V.
+* Each StrongARM pulls about 1.5 fC from vref when sae rises (unit bench, ss),
+* so sixteen reading together pull about 25 fC. Four 20 x 20 um MIM plates
+* (about 3.2 pF) over the logic hold the dip to about 5 mV in the access bench.
 XCref1 vref   vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCref2 vref   vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCref3 vref   vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -9,8 +9,8 @@
 
 .param rsrc=200 pat=0 fill=-1 vns=0
 
-* In sleep VVSS is set by femtoampere leakage of each cell, so the default
-* gmin of 1 pS across every junction would pin it; it is lowered here.
+* The footer sets VVSS with picoamperes at the cold corners, so the default
+* gmin of 1 pS across every junction would move it; it is lowered here.
 * Gear integration, because trapezoidal steps of microseconds ring on the
 * supply current.
 .options gmin=1e-18 method=gear

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# retention.py     sleep SVNM of one sample at the chip's code
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from madkeep import bench, ncurve, trim  # noqa: E402
+
+TEMPERATURES = (0, 70)
+STEP_MV = 0.5
+
+DECK = """madkeep retention: sleep N-curves of one cell at {temp} C, VRET {vret:.4f} V
+.temp {temp}
+
+* Femtoampere junctions at a raised VVSS would be swamped by the default gmin
+.options gmin=1e-18
+
+* Sleep state: bitline held at VDD, every row line in hold
+Vdd     vdd   0  {{vdd}}
+Vvss    vvss  0  {{vdd-{vret:.6f}}}
+Vbl     bl    0  {{vdd}}
+Vwl     wl    0  0
+Vwlb    wlb   0  {{vdd}}
+Vwas    was   0  0
+Vwasb   wasb  0  {{vdd}}
+Vras    ras   0  0
+
+Xcell bl wl wlb was wasb ras vdd vvss 0 bitcell
+
+* Forcing sources, switched by their series resistors, so that both curves
+* belong to the one sampled cell
+Vq   fq    0  0
+Vqb  fqb   0  0
+Rq   fq    xcell.q   1m
+Rqb  fqb   xcell.qb  1e15
+
+.control
+save i(Vq) i(Vqb)
+set wr_singlescale
+set wr_vecnames
+let top = @vdd[dc]
+let low = top - {vret:.6f}
+dc Vq $&low $&top {step}
+let iin = -i(Vq)
+wrdata ncurve_q.dat iin
+alter Rq 1e15
+alter Rqb 1m
+dc Vqb $&low $&top {step}
+let iin = -i(Vqb)
+wrdata ncurve_qb.dat iin
+.endc
+.end
+"""
+
+
+def sleep_svnm(directory):
+    """Worst SVNM of both curves in mV; a cell with one stable point has none."""
+    worst = None
+    for side, name in ncurve.SIDES.items():
+        voltage, current = ncurve.read_curve(Path(directory) / name)
+        if len(ncurve.crossings(voltage, current)) == 1:
+            return 0.0
+        margin = ncurve.margins(voltage, current).svnm_mv
+        worst = margin if worst is None else min(worst, margin)
+    return worst
+
+
+def main():
+    settings = bench.environment()
+    header, netlist, directory = settings["header"], settings["netlist"], Path(settings["directory"])
+
+    # The corner chip's code, never re-trimmed for the sample
+    chip = trim.search(header, netlist, directory)
+    print(f"trim_code = {chip.code}")
+
+    results = {}
+    for temp in TEMPERATURES:
+        points = trim.solve(header, netlist, temp, settings["vdd"], codes=(chip.code,),
+                            workdir=directory, name=f"vret_{temp}c")
+        vret = min(points[(pattern, chip.code)].vret for pattern in trim.PATTERNS)
+        folder = directory / f"ncurve_{temp}c"
+        text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m")
+        bench.run(bench.render(text, header, netlist), folder, "ncurve")
+        results[temp] = sleep_svnm(folder)
+        print(f"vret_{temp}c_mv = {1e3 * vret:.1f}")
+        print(f"svnm_{temp}c_mv = {results[temp]:.1f}")
+
+    print(f"svnm_mv = {min(results.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, trim.TrimError, ncurve.CurveError) as error:
+        print(f"retention: {error}", file=sys.stderr)
+        sys.exit(1)
