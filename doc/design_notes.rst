@@ -142,3 +142,11 @@ with the data pin at 1.61 V, below its inverter's trip point, so the write put a
 cell. The latch's keeper, a long inverter, pulled down at full strength while the pass gate
 pulled up. The keeper's pull-down now has a series device that opens while the latch is
 transparent.
+
+16. Row-write bump on VVSS at the fast corner
+=============================================
+
+The crossings run (runs/crossings) found the VVSS bump of a whole-row write at 152 mV at ff,
+1.62 V, 70 C, and a diagnosis run found 213 mV at ff, 1.98 V, 70 C, against the budget of
+150 mV. About 70% of it fell across the footer switch (W 10 um, L 0.5 um) and the rest across
+the grid. No row looked at the bump, because the write-time row runs at ss only.

@@ -117,3 +117,113 @@ what the design now does about it.
      - The trim testbench compares the model's VVSS with the DC operating point of the
        transistor array and footer at all eight codes at 27 C, 1.62 V, and fails beyond 10 mV.
      - Row weakest_code (pending, trim testbench not built).
+
+3. Findings on the first build
+==============================
+
+The first whole macro was read as netlists and testbenches and run again at the other
+corners. The table gives each finding, its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - VVSS balanced the array's femtoampere leakage, mostly hvt PMOS, against an NMOS clamp, so
+       at code 7 ff at 70 C kept 185 mV and lost 248 of 512 bits, and fs kept every bit at code 0.
+     - high
+     - A bleed of diode-connected nfet_01v8 from VDD into VVSS, enabled only in sleep and
+       weighted by the complement of the code, against the binary-weighted clamp, so VVSS
+       follows a ratio of like stacks.
+     - runs/vret (five corners, 0, 27 and 70 C, both supplies, eight codes); rows function and
+       retention_svnm.
+   * - B2
+     - The same node settled in 100 s, moved 35 mV with the stored data at fs, and rested on
+       leakage that the kit's models lack.
+     - high
+     - As B1: the bleed carries nanoamperes, at least ten times the array's current into VVSS.
+     - runs/vret (bleed against array current at 70 C, settling at 0 C); rows sleep_settled and
+       sleep_data_spread.
+   * - B3
+     - Whole words read every 1 as 0 after a sleep at fs, ss and tt at 1.98 V, far above any
+       retention edge.
+     - high
+     - The testbench, not the macro: a StrongARM regenerated the wrong way inside one time step
+       that spanned sense enable (design note 14). The macro testbench uses Gear steps, the
+       access and read-path testbenches a 50 ps step. The clock range (period at least 10 ns)
+       and the wake time (first edge at least 20 ns after sleep falls) are held by the macro
+       and access testbenches.
+     - Row function at every corner, with errors printed by pattern and word; the macro
+       testbench prints VVSS at the first edge after each wake.
+   * - B4
+     - A 20 ns clock failed and was set aside.
+     - medium-high
+     - The stop time of the transient was printed with six digits and cut the reads after the
+       second sleep (design note 13). Every time is now written with twelve digits.
+     - Recorded runs at 20 ns and 100 ns (README, section 2).
+   * - B5
+     - Sample windows after long sleeps held no time point and counted as errors.
+     - medium
+     - A breakpoint at the end of every sample window, and errors printed by pattern and word.
+     - Macro and macro_trim testbenches (unchecked_bits, errors_PATTERN_wN).
+   * - B6
+     - Under mismatch at ss, 7 of 8 samples of the access testbench read a 1 as 0 in one or two
+       columns.
+     - high
+     - The cause was a write-data latch whose keeper held its node against the pass gate
+       (design note 15), now cut while transparent. The read path got a measured margin as
+       well: sense enable waits for a low trip point on the replica bitline.
+     - Own rows read_margin, read_margin_vref_lo, read_margin_vref_hi and read_swing (40
+       samples at ss and ff, 0 and 70 C); access testbench with 8 samples, recorded.
+   * - B7
+     - The write testbench grounded VVSS.
+     - medium
+     - The write testbench writes a whole row and reaches VVSS through the footer's switch and
+       the grid, and prints the bump.
+     - Row write_time; vvss_bump_mv of the write testbench.
+   * - B8
+     - Python packages went into the system interpreter, unpinned.
+     - low
+     - A virtual environment under build/ with pinned versions, made by make and CI.
+     - .ci/run on a clean clone.
+
+4. Findings on the revised footer
+=================================
+
+The footer of the bleed was reviewed by hand arithmetic before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A bleed left on while awake carries milliamperes through the stack.
+     - high
+     - An hvt PMOS in series with the bleed, gated by act, so it conducts only in sleep.
+     - runs/vret (supply current awake); rows function.
+   * - C2
+     - One bleed diode gives a window of about 65 mV.
+     - high
+     - Stacked bleed diodes in an isolated p-well on VVSS and bleed legs weighted by the
+       complement of the code, so the clamp-to-bleed ratio runs from 1/8 to 8.
+     - runs/vret (VRET against code at every corner); rows function and, later, weakest_code.
+   * - C3
+     - A guard stated in codes cannot be met where binary steps are a few millivolts.
+     - high
+     - The guard is budgeted in millivolts, with its table in codes taken from the design run.
+     - runs/vret (guard table); row retention_svnm.
+   * - C4
+     - A bleed ten times the array's current at ff is about one times at sf, hot.
+     - high
+     - The bleed is sized against the array at every corner at 70 C and both supplies.
+     - runs/vret (bleed against array current); row sleep_settled.
