@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# test_retention.py    sleep SVNM of the retention testbench
+# ------------------------------------------------------------------------------
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from madkeep import ncurve  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("retention", ROOT / "benches" / "command" / "retention.py")
+retention = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(retention)
+
+LOW = 1.2
+HIGH = 1.62
+
+
+def write(path, voltage, current):
+    lines = [" v-sweep         iin            "]
+    lines += [f" {v: .8e} {i: .8e} " for v, i in zip(voltage, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def cubic(a, b, c, k=1e-6):
+    voltage = np.round(np.arange(LOW, HIGH + 2.5e-4, 5e-4), 9)
+    return voltage, k * (voltage - a) * (voltage - b) * (voltage - c)
+
+
+def cell(directory, q, qb):
+    write(directory / "ncurve_q.dat", *q)
+    write(directory / "ncurve_qb.dat", *qb)
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def test_bistable_cell_gives_the_worse_side(tmp_path):
+    cell(tmp_path, cubic(LOW, 1.30, HIGH), cubic(LOW, 1.35, HIGH))
+    assert retention.sleep_svnm(tmp_path) == pytest.approx(100.0, abs=0.5)
+
+
+def test_worse_side_is_taken_in_both_orders(tmp_path):
+    cell(tmp_path, cubic(LOW, 1.35, HIGH), cubic(LOW, 1.30, HIGH))
+    assert retention.sleep_svnm(tmp_path) == pytest.approx(100.0, abs=0.5)
+
+
+def test_doubled_current_keeps_the_margin(tmp_path):
+    cell(tmp_path, cubic(LOW, 1.30, HIGH, 2e-6), cubic(LOW, 1.30, HIGH, 2e-6))
+    assert retention.sleep_svnm(tmp_path) == pytest.approx(100.0, abs=0.5)
+
+
+def test_monostable_cell_has_no_margin(tmp_path):
+    voltage = np.round(np.arange(LOW, HIGH + 2.5e-4, 5e-4), 9)
+    current = -1e-9 * (voltage - LOW)
+    cell(tmp_path, (voltage, current), cubic(LOW, 1.30, HIGH))
+    assert retention.sleep_svnm(tmp_path) == 0.0
+
+
+def test_missing_curve_fails(tmp_path):
+    write(tmp_path / "ncurve_q.dat", *cubic(LOW, 1.30, HIGH))
+    with pytest.raises(ncurve.CurveError):
+        retention.sleep_svnm(tmp_path)
+
+
+def test_truncated_sweep_fails(tmp_path):
+    voltage, current = cubic(LOW, 1.30, HIGH)
+    keep = voltage < 1.45
+    cell(tmp_path, (voltage[keep], current[keep]), cubic(LOW, 1.30, HIGH))
+    with pytest.raises(ncurve.CurveError):
+        retention.sleep_svnm(tmp_path)
