@@ -1,6 +1,6 @@
-madkeep sleep: whole macro asleep at code 7 holding the checkerboard
+madkeep sleep: whole macro asleep holding the checkerboard
 * ------------------------------------------------------------------------------
-* sleep.sp         supply current in sleep at code 7
+* sleep.sp         supply current in sleep
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/include/asleep.spice

@@ -82,10 +82,13 @@ Cb13  bl13  0 29.6f
 Cb14  bl14  0 29.6f
 Cb15  bl15  0 29.6f
 
-* VVSS: the row's cells at the far end of 72 Ohm of grid, the array's other
-* 225 cells (about 0.5 fF of source junction each) and 60 fF of grid on the
-* footer side, then the footer awake
-Rvv vvssc vvss 72
+* VVSS: each drawn row carries its own VVSS line in metal 2 (87 Ohm end to
+* end), joined to a trunk at both edges of the array. A load spread along a
+* line fed from both ends drops I R / 8 at its middle, so the row's cells sit
+* behind 11 Ohm, with 9 Ohm more for the trunks. Then the array's other 225
+* cells (about 0.5 fF of source junction each), 60 fF of trunk and the footer,
+* awake.
+Rvv vvssc vvss 20
 Ccells vvss 0 112f
 Cgrid vvss 0 60f
 Xfoot vvss vdd vdd vdd vdd vdd 0 footer

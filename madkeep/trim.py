@@ -4,18 +4,18 @@
 """Trim search of the corner chip from operating points of the sleeping array.
 
 The corner's chip is the 256-cell array drawn once with mismatch seed
-CHIP_SEED. One ngspice session solves the array and footer asleep at each code
-for the checkerboard and its inverse. The search follows trimctl: from code 7
-downwards, the lowest code that keeps both patterns, plus the guard of
-GUARD_CODES, saturating at 7.
+CHIP_SEED. One ngspice session solves the array and footer asleep, one
+operating point per code, for the checkerboard and its inverse and for every
+(temperature, supply) condition asked for. The search follows trimctl: from
+code 7 downwards it stops at the first code that loses a bit, keeps the lowest
+code above it, and adds the guard of GUARD_CODES, saturating at 7.
 
 A cell keeps its bit when, at the operating point reached from the nodesets of
 its stored value, v(q) - v(qb) has the stored sign and at least half of VRET.
-A cell that is still bistable stays at its stored state with both nodes close
-to the rails of VRET. A cell that has lost bistability has only one solution,
-which is either the other state or a point near the middle of VRET.
+A cell that has lost bistability has only one solution, which is either the
+other state or a point near the middle of VRET.
 
-    python3 -m madkeep.trim [--temp 27] [--vdd 1.62]
+    python3 -m madkeep.trim [--nominal]
 
 prints `name = number` lines (trim_code, lowest_code, vret_mv, ...).
 """
@@ -52,12 +52,11 @@ KEEP_FRACTION = 0.5
 RESIDUAL_LIMIT = 0.01
 
 # Footer
-# The starting guesses follow the footer's stacks: three bleed diodes over five
-# clamp diodes, with VRET near the middle of the code window.
+# The starting guesses put VRET at the top of the code window. A low node
+# guessed below VVSS still lands on its stored state, while one guessed above
+# the metastable point of a skewed cell lands on the other state.
 BLEED_DEVICE = "@m.xfoot.xme.msky130_fd_pr__pfet_01v8_hvt[id]"
-BLEED_DIODES = 3
-CLAMP_DIODES = 5
-VRET_GUESS = 0.33
+VRET_GUESS = 0.75
 
 
 class TrimError(Exception):
@@ -102,8 +101,37 @@ def stored(row, column, pattern):
     return bit if pattern == "checkerboard" else 1 - bit
 
 
-def deck(header, netlist, temp, vdd, codes):
-    """Deck of the sleeping array and footer; the pattern flips by alterparam."""
+def cell(row, column):
+    return f"xarray.xc{row}_{column}"
+
+
+def lost_count(pattern):
+    """Control-block lines that count the cells of a pattern that lost their bit."""
+    lines = ["let lost = 0", f"let half = {KEEP_FRACTION} * (v(vdd) - v(vvss))"]
+    for row in range(ROWS):
+        terms = []
+        for column in range(COLUMNS):
+            high, low = ("q", "qb") if stored(row, column, pattern) else ("qb", "q")
+            name = cell(row, column)
+            terms.append(f"((v({name}.{high}) - v({name}.{low})) lt half)")
+        lines.append("let lost = lost + " + " + ".join(terms))
+    return lines
+
+
+def point_file(name, index, pattern, code):
+    return f"{name}_{index}_{pattern}_{code}.dat"
+
+
+def deck(header, netlist, conditions, codes, name="trim", mismatch=True, stop=True):
+    """One session over the conditions, checkerboard first, codes from strong to weak.
+
+    With stop set, each condition's codes stop at the first code that loses a
+    bit, as trimctl does, and the inverse stops no lower than the checkerboard.
+    """
+    conditions = list(conditions)
+    codes = sorted(codes, reverse=True)
+    supplies = sorted({supply for _, supply in conditions}, key=[v for _, v in conditions].index)
+    vdd = supplies[0]
     bitlines = " ".join("vdd" for _ in range(COLUMNS))
     rows = " ".join("vss vdd vss vdd vss" for _ in range(ROWS))
     lines = [
@@ -112,18 +140,22 @@ def deck(header, netlist, temp, vdd, codes):
         f".include {netlist}",
         f".include {ROOT}/spice/array.spice",
         "",
-        "* Corner chip and trim condition, after the header so that they win",
-        ".param MC_MM_SWITCH=1",
+        "* Corner chip and first condition, after the header so that they win",
+        f".param MC_MM_SWITCH={int(bool(mismatch))}",
         f".option seed={CHIP_SEED}",
-        f".temp {temp}",
+        f".temp {conditions[0][0]}",
         f".param vdd={vdd}",
         ".param flip=0",
         "",
         "* Junctions in sleep pass femtoamperes, so gmin and abstol sit far below",
-        "* them. Newton needs about 200 steps from the nodesets, and the default",
-        "* limit of 100 would hand the point to gmin and source stepping.",
-        ".options gmin=1e-18 abstol=1e-16 itl1=500 itl2=200",
+        "* them. The iteration limit keeps Newton from handing a hard point to",
+        "* gmin and source stepping, which take minutes on the whole array.",
+        ".options gmin=1e-18 abstol=1e-16 itl1=500",
         "",
+        "* Supplies",
+        "* The nodesets follow vdd, so a new supply is set by alterparam and reset,",
+        "* which parses the array again. From nodesets of another supply Newton",
+        "* finds many cells in the wrong state.",
         "Vdd    vdd    0      {vdd}",
         "Vss    vss    0      0",
         "Vfss   fss    0      0",
@@ -133,17 +165,19 @@ def deck(header, netlist, temp, vdd, codes):
         "Xfoot  vvss act trim0 trim1 trim2 vdd fss footer",
         "",
         "* Trim pins",
-        "* One swept code source drives the three pins through their register's",
-        "* output resistance, so that each code starts from the previous solution.",
-        "Vcode  code   0      7",
+        "* One code source drives the three pins through their register's output",
+        "* resistance, each pin at VDD or VSS.",
+        f"Vcode  code   0      {codes[0]}",
     ]
     for bit in range(3):
         lines += [
-            f"Bt{bit}    tsrc{bit}  0      V = {{vdd}} * (floor((V(code) + 0.5) / {2 ** bit})"
+            f"Bt{bit}    tsrc{bit}  0      V = V(vdd) * (floor((V(code) + 0.5) / {2 ** bit})"
             f" - 2 * floor((V(code) + 0.5) / {2 ** (bit + 1)}))",
             f"Vi{bit}    tsrc{bit}  tin{bit}   0",
             f"Rt{bit}    tin{bit}   trim{bit}  10k",
         ]
+
+    # Nodesets
     lines += ["", f".nodeset v(vvss)={{vdd-{VRET_GUESS}}}"]
     lines += footer_nodesets(netlist)
     for row in range(ROWS):
@@ -151,28 +185,56 @@ def deck(header, netlist, temp, vdd, codes):
             bit = stored(row, column, "checkerboard")
             high = f"{{vdd-{VRET_GUESS}*abs(flip-{1 - bit})}}"
             low = f"{{vdd-{VRET_GUESS}*abs(flip-{bit})}}"
-            cell = f"xarray.xc{row}_{column}"
-            lines.append(f".nodeset v({cell}.q)={high} v({cell}.qx)={high} v({cell}.qb)={low}")
+            lines.append(f".nodeset v({cell(row, column)}.q)={high} v({cell(row, column)}.qx)={high}"
+                         f" v({cell(row, column)}.qb)={low}")
 
-    probes = ["v(vdd)", "v(vvss)", "i(Varr)", "i(Vfss)", "i(Vdd)", "i(Vss)", "i(Vact)", "i(Vcode)",
-              "i(Vi0)", "i(Vi1)", "i(Vi2)"]
-    save = ("save " + " ".join(probes) + f" {BLEED_DEVICE} "
-            + " ".join(f"xarray.xc{r}_{c}.q xarray.xc{r}_{c}.qb"
-                       for r in range(ROWS) for c in range(COLUMNS)))
+    # Control block
+    probes = ["v(vdd)", "v(vvss)", "i(Varr)", "i(Vfss)", "i(Vdd)", "i(Vss)", "i(Vact)",
+              "i(Vcode)", "i(Vi0)", "i(Vi1)", "i(Vi2)"]
+    nodes = " ".join(f"{cell(r, c)}.q {cell(r, c)}.qb" for r in range(ROWS) for c in range(COLUMNS))
+    differences = [f"d{r}_{c}" for r in range(ROWS) for c in range(COLUMNS)]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=8"]
-    first, last = max(codes), min(codes)
+              "option numdgt=8", "save " + " ".join(probes) + f" {BLEED_DEVICE} " + nodes]
+    for index in range(len(conditions)):
+        lines.append(f"let floor{index} = -1")
     for flip, pattern in enumerate(PATTERNS):
-        if flip:
-            lines += ["alterparam flip=1", "reset"]
-        lines += [save, f"dc Vcode {first} {last} -1"]
-        differences = []
-        for r in range(ROWS):
-            for c in range(COLUMNS):
-                lines.append(f"let d{r}_{c} = v(xarray.xc{r}_{c}.q) - v(xarray.xc{r}_{c}.qb)")
-                differences.append(f"d{r}_{c}")
-        lines += [f"let bleed = {BLEED_DEVICE}",
-                  f"wrdata {pattern}.dat " + " ".join(probes) + " bleed " + " ".join(differences)]
+        if flip and stop:
+            # The inverse needs a reset, which parses the array again, so it is
+            # skipped when the checkerboard already loses at the strongest code
+            # everywhere.
+            lines.append("let need = 0")
+            for index in range(len(conditions)):
+                lines += [f"if floor{index} ne {codes[0]}", "let need = 1", "end"]
+            lines.append("if need")
+        for group, supply in enumerate(supplies):
+            if flip or group:
+                lines += [f"alterparam flip={flip}", f"alterparam vdd={supply}", "reset"]
+            for index, (temp, level) in enumerate(conditions):
+                if level != supply:
+                    continue
+                # An option command slows every later operating point tenfold, so
+                # the first condition's temperature comes from .temp alone.
+                lines += ["", f"* {pattern}, {temp} C, {supply} V"]
+                if any(other != conditions[0][0] for other, _ in conditions):
+                    lines.append(f"option temp={temp}")
+                lines.append("let going = 1")
+                for code in codes:
+                    test = f"going * ({code} gt floor{index})" if flip else "going"
+                    lines += [f"if {test}", f"alter Vcode dc={code}", "op"]
+                    lines += [f"let d{r}_{c} = v({cell(r, c)}.q) - v({cell(r, c)}.qb)"
+                              for r in range(ROWS) for c in range(COLUMNS)]
+                    lines += [f"let bleed = {BLEED_DEVICE}", f"let code = {code}",
+                              f"wrdata {point_file(name, index, pattern, code)} code "
+                              + " ".join(probes) + " bleed " + " ".join(differences)]
+                    if stop:
+                        lines += lost_count(pattern)
+                        lines += ["if lost gt 0", "let going = 0"]
+                        if not flip:
+                            lines.append(f"let floor{index} = {code}")
+                        lines.append("end")
+                    lines.append("end")
+        if flip and stop:
+            lines.append("end")
     lines += ["echo \"end of run\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -199,21 +261,23 @@ def footer_nodes(netlist):
 def footer_nodesets(netlist):
     """Starting voltages of the footer's inner nodes, spread evenly over each stack.
 
-    Newton steps from 0 V on the inner nodes of a diode stack fail at these
-    currents, and ngspice then falls back on stepping or a transient operating
-    point, so every inner node starts between its stack's ends.
+    Newton steps from the rails on the inner nodes of a diode stack fail at
+    these currents, so every inner node starts between its stack's ends. The
+    stack heights are read from the base legs (ba1, ba2, ... and ca1, ca2, ...).
     """
-    vvss = f"vdd-{VRET_GUESS}"
+    nodes = footer_nodes(netlist)
+    bleed = 1 + sum(1 for node in nodes if re.fullmatch(r"ba\d+", node))
+    clamp = 1 + sum(1 for node in nodes if re.fullmatch(r"ca\d+", node))
     lines = []
-    for node in footer_nodes(netlist):
-        bleed = re.fullmatch(r"b[a-z](\d)", node)
-        clamp = re.fullmatch(r"c[a-z](\d)", node)
+    for node in nodes:
+        inner_bleed = re.fullmatch(r"b[a-z](\d+)", node)
+        inner_clamp = re.fullmatch(r"c[a-z](\d+)", node)
         if node.startswith("bt"):
             value = "vdd"
-        elif bleed:
-            value = f"{vvss}+{VRET_GUESS}*{BLEED_DIODES - int(bleed.group(1))}/{BLEED_DIODES}"
-        elif clamp:
-            value = f"({vvss})*{CLAMP_DIODES - int(clamp.group(1))}/{CLAMP_DIODES}"
+        elif inner_bleed:
+            value = f"vdd-{VRET_GUESS}*{inner_bleed.group(1)}/{bleed}"
+        elif inner_clamp:
+            value = f"(vdd-{VRET_GUESS})*(1-{inner_clamp.group(1)}/{clamp})"
         else:
             value = "0"
         lines.append(f".nodeset v(xfoot.{node})={{{value}}}")
@@ -224,8 +288,12 @@ def footer_nodesets(netlist):
 # Output
 # ------------------------------------------------------------------------------
 
-SOURCES = ("i(vdd)", "i(vss)", "i(vfss)", "i(vact)", "i(vcode)", "i(vi0)", "i(vi1)", "i(vi2)")
-NEEDED = ("v(vdd)", "v(vvss)", "i(varr)", "bleed") + SOURCES
+# Residual
+# Every current into ground passes a source, and a pin source's current is
+# that of its series meter Vi, so these sum to zero at a true operating point.
+GROUNDED = ("i(vdd)", "i(vss)", "i(vfss)", "i(vact)", "i(vcode)")
+PINS = ("i(vi0)", "i(vi1)", "i(vi2)")
+NEEDED = ("code", "v(vdd)", "v(vvss)", "i(varr)", "i(vfss)", "i(vact)", "bleed") + GROUNDED + PINS
 
 
 def read_table(path):
@@ -251,22 +319,53 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def parse(tables, codes):
-    """Points keyed by (pattern, code) from the tables of each pattern."""
+def parse(table, pattern, code):
+    """Point of one operating-point table, checked against its pattern and code."""
+    missing = [name for name in NEEDED if name not in table]
+    cells = {(r, c): table.get(f"d{r}_{c}") for r in range(ROWS) for c in range(COLUMNS)}
+    if missing or any(value is None for value in cells.values()):
+        raise TrimError(f"{pattern} code {code}: missing {', '.join(missing) or 'cell states'}")
+    if round(float(table["code"][-1])) != code:
+        raise TrimError(f"{pattern} code {code}: table holds code {table['code'][-1]:g}")
+    values = {name: table[name][-1] for name in NEEDED}
+    states = {key: value[-1] for key, value in cells.items()}
+    return point(pattern, code, values, states)
+
+
+def gather(read, conditions, codes, stop=True):
+    """Points keyed by (temp, vdd, pattern, code) from the tables that read returns.
+
+    read(index, pattern, code) gives a table or None where the session did not
+    solve that point. Codes run from strong to weak without a gap; with stop
+    set a run may end early only just below a code that lost a bit.
+    """
+    codes = sorted(codes, reverse=True)
     points = {}
-    for pattern in PATTERNS:
-        table = tables[pattern]
-        missing = [name for name in NEEDED if name not in table]
-        cells = {(r, c): table.get(f"d{r}_{c}") for r in range(ROWS) for c in range(COLUMNS)}
-        if missing or any(value is None for value in cells.values()):
-            raise TrimError(f"{pattern}: missing {', '.join(missing) or 'cell states'}")
-        scale = next(iter(table.values()))
-        if len(scale) != len(codes) or sorted(np.rint(scale).astype(int)) != sorted(codes):
-            raise TrimError(f"{pattern}: swept codes {list(scale)} are not {sorted(codes)}")
-        for index, code in enumerate(np.rint(scale).astype(int)):
-            values = {name: table[name][index] for name in NEEDED}
-            states = {cell: value[index] for cell, value in cells.items()}
-            points[(pattern, int(code))] = point(pattern, int(code), values, states)
+    for index, (temp, vdd) in enumerate(conditions):
+        first_loss = None
+        for pattern in PATTERNS:
+            solved = []
+            for code in codes:
+                table = read(index, pattern, code)
+                if table is None:
+                    break
+                solved.append(parse(table, pattern, code))
+            if not stop and len(solved) < len(codes):
+                raise TrimError(f"{pattern} at {temp} C, {vdd} V: code {codes[len(solved)]} "
+                                "was not solved")
+            if stop and len(solved) < len(codes):
+                last = solved[-1] if solved else None
+                ended_at_loss = last is not None and last.lost
+                ended_at_first = (pattern != PATTERNS[0] and first_loss is not None
+                                  and codes[len(solved)] <= first_loss)
+                if not (ended_at_loss or ended_at_first):
+                    raise TrimError(f"{pattern} at {temp} C, {vdd} V stopped before code "
+                                    f"{codes[len(solved)]} without a lost bit")
+            if pattern == PATTERNS[0]:
+                losing = [value.code for value in solved if value.lost]
+                first_loss = losing[0] if losing else None
+            for value in solved:
+                points[(temp, vdd, pattern, value.code)] = value
     return points
 
 
@@ -280,7 +379,8 @@ def point(pattern, code, values, cells):
         bleed_pa=1e12 * abs(values["bleed"]),
         array_pa=1e12 * values["i(varr)"],
         supply_pa=-1e12 * values["i(vdd)"],
-        residual_pa=1e12 * sum(values[name] for name in SOURCES),
+        residual_pa=1e12 * (sum(values[name] for name in GROUNDED)
+                            - sum(values[name] for name in PINS)),
         lost=lost_cells(cells, pattern, vret),
     )
 
@@ -345,8 +445,14 @@ def decide(points, table=GUARD_CODES, strict=True):
 # ------------------------------------------------------------------------------
 
 def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
-          workdir=None, name="trim"):
-    """Run one session and return its points keyed by (pattern, code)."""
+          workdir=None, name="trim", mismatch=True, conditions=None, stop=False):
+    """Operating points of the sleeping array and footer from one ngspice session.
+
+    With conditions, a list of (temp, vdd), the points are keyed by
+    (temp, vdd, pattern, code); otherwise temp and vdd give the one condition
+    and the keys are (pattern, code). mismatch False solves the nominal chip.
+    stop ends each condition at its first losing code, as trimctl does.
+    """
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or ".").resolve()
@@ -355,30 +461,47 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     for path in (header, netlist):
         if not Path(path).is_file():
             raise TrimError(f"{path}: not found")
+    keyed = conditions is not None
+    conditions = [(float(t), float(v)) for t, v in (conditions if keyed else [(temp, vdd)])]
+    if not conditions:
+        raise TrimError("no condition to solve")
 
     workdir.mkdir(parents=True, exist_ok=True)
+    for old in workdir.glob(f"{name}_*_*.dat"):
+        old.unlink()
     path = workdir / f"{name}.sp"
-    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), temp, vdd, codes))
+    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), conditions, codes,
+                         name, mismatch, stop))
     try:
         run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                              cwd=workdir)
     except FileNotFoundError:
         raise TrimError("ngspice not found") from None
-    (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
+    log = workdir / f"{name}.log"
+    log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise TrimError(f"ngspice failed ({run.returncode}), see {workdir / (name + '.log')}")
+        raise TrimError(f"ngspice failed ({run.returncode}), see {log}")
     errors = [line for line in (run.stdout + run.stderr).splitlines()
               if re.search(r"\berror\b|doAnalyses|singular|timestep too small", line, re.I)]
     if errors:
-        raise TrimError(f"ngspice reported: {errors[0]}")
+        raise TrimError(f"ngspice reported: {errors[0]}, see {log}")
     if "end of run" not in run.stdout:
-        raise TrimError(f"ngspice stopped before the end, see {workdir / (name + '.log')}")
-    return parse({pattern: read_table(workdir / f"{pattern}.dat") for pattern in PATTERNS}, codes)
+        raise TrimError(f"ngspice stopped before the end, see {log}")
+
+    def read(index, pattern, code):
+        table = workdir / point_file(name, index, pattern, code)
+        return read_table(table) if table.exists() else None
+
+    points = gather(read, conditions, codes, stop)
+    if keyed:
+        return points
+    return {(pattern, code): value for (_, _, pattern, code), value in points.items()}
 
 
-def search(header=None, netlist=None, workdir=None):
+def search(header=None, netlist=None, workdir=None, mismatch=True):
     """The corner chip's trim as trimctl finds it, at 27 C and 1.62 V."""
-    return decide(solve(header, netlist, TRIM_TEMP, TRIM_VDD, CODES, workdir))
+    return decide(solve(header, netlist, TRIM_TEMP, TRIM_VDD, CODES, workdir,
+                        mismatch=mismatch, stop=True))
 
 
 def report(result):
@@ -389,10 +512,12 @@ def report(result):
         f"code0_keeps = {int(result.zero_keeps)}",
         f"code7_loses = {int(result.seven_loses)}",
     ]
-    trimmed = [result.points[(pattern, result.code)] for pattern in PATTERNS]
+    trimmed = [result.points[(pattern, result.code)] for pattern in PATTERNS
+               if (pattern, result.code) in result.points]
     lines.append(f"vret_mv = {1e3 * min(p.vret for p in trimmed):.1f}")
     for code in sorted({code for _, code in result.points}):
-        both = [result.points[(pattern, code)] for pattern in PATTERNS]
+        both = [result.points[(pattern, code)] for pattern in PATTERNS
+                if (pattern, code) in result.points]
         lines += [
             f"vret_c{code}_mv = {1e3 * min(p.vret for p in both):.1f}",
             f"lost_c{code} = {sum(len(p.lost) for p in both)}",
@@ -405,11 +530,10 @@ def report(result):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m madkeep.trim")
-    parser.add_argument("--temp", type=float, default=TRIM_TEMP)
-    parser.add_argument("--vdd", type=float, default=TRIM_VDD)
+    parser.add_argument("--nominal", action="store_true", help="no mismatch")
     options = parser.parse_args(arguments)
     try:
-        result = decide(solve(temp=options.temp, vdd=options.vdd))
+        result = search(mismatch=not options.nominal)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

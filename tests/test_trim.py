@@ -79,20 +79,103 @@ def test_unresolved_point_fails():
 
 # Reading ngspice tables
 
-def test_tables_give_vret_currents_and_lost_cells():
-    tables = {pattern: trim.read_table(CASES / "search" / f"{pattern}.dat") for pattern in PATTERNS}
-    chip = trim.parse(tables, trim.CODES)
-    point = chip[("checkerboard", 2)]
+def table(pattern, code):
+    return trim.read_table(CASES / "search" / trim.point_file("trim", 0, pattern, code))
+
+
+def reader(stops=None, shift=None):
+    """Tables of the case, cut below each pattern's stop code, VVSS moved by shift[index]."""
+    def read(index, pattern, code):
+        if stops and code < stops[pattern]:
+            return None
+        values = dict(table(pattern, code))
+        if shift:
+            values["v(vvss)"] = values["v(vvss)"] + shift[index]
+        return values
+    return read
+
+
+def test_table_gives_vret_currents_and_lost_cells():
+    point = trim.parse(table("checkerboard", 2), "checkerboard", 2)
     assert point.vret == pytest.approx(0.25)
     assert point.footer_pa == pytest.approx(200.0)
     assert point.array_pa == pytest.approx(20.0)
     assert point.bleed_pa == pytest.approx(180.0)
+    assert point.supply_pa == pytest.approx(300.0)
+    assert point.residual_pa == pytest.approx(0.0, abs=1e-9)
     assert point.lost == [(3, 5)]
-    assert chip[("inverse", 3)].lost == [(10, 2)]
-    assert chip[("inverse", 4)].lost == []
-    result = trim.decide(chip)
+    assert trim.parse(table("inverse", 3), "inverse", 3).lost == [(10, 2)]
+    assert trim.parse(table("inverse", 4), "inverse", 4).lost == []
+
+
+def test_residual_sums_the_grounded_sources():
+    values = dict(table("checkerboard", 5))
+    values["i(vdd)"] = values["i(vdd)"] - 5e-12
+    assert trim.parse(values, "checkerboard", 5).residual_pa == pytest.approx(-5.0)
+    values = dict(table("checkerboard", 5))
+    values["i(vi1)"] = values["i(vi1)"] + 3e-12
+    assert trim.parse(values, "checkerboard", 5).residual_pa == pytest.approx(-3.0)
+
+
+def test_every_code_solved_gives_the_search():
+    chip = trim.gather(reader(), [(27, 1.62)], trim.CODES, stop=False)
+    assert len(chip) == 16
+    result = trim.decide({(pattern, code): value for (_, _, pattern, code), value in chip.items()})
     assert result.lowest == 4
     assert result.code == min(4 + trim.GUARD_CODES[4], 7)
+
+
+def test_search_stopped_at_the_first_loss_gives_the_same_code():
+    stops = {"checkerboard": 2, "inverse": 3}
+    chip = trim.gather(reader(stops), [(27, 1.62)], trim.CODES, stop=True)
+    assert sorted(code for (_, _, pattern, code) in chip if pattern == "inverse") == [3, 4, 5, 6, 7]
+    result = trim.decide({(pattern, code): value for (_, _, pattern, code), value in chip.items()})
+    assert result.lowest == 4
+
+
+def test_inverse_may_stop_where_the_checkerboard_lost():
+    # Here the inverse keeps at 3 and the checkerboard loses at 2, so the
+    # session never solves the inverse at 2.
+    def read(index, pattern, code):
+        if pattern == "inverse" and code == 3:
+            values = dict(table("inverse", 4))
+            values["code"] = values["code"] * 0 + 3
+            return values
+        return reader({"checkerboard": 2, "inverse": 3})(index, pattern, code)
+
+    chip = trim.gather(read, [(27, 1.62)], trim.CODES, stop=True)
+    solved = {(pattern, code) for (_, _, pattern, code) in chip}
+    assert ("checkerboard", 2) in solved and ("inverse", 2) not in solved
+    assert not chip[(27, 1.62, "inverse", 3)].lost
+    result = trim.decide({(pattern, code): value for (_, _, pattern, code), value in chip.items()})
+    assert result.lowest == 3
+
+
+def test_run_that_stops_without_a_loss_fails():
+    with pytest.raises(TrimError, match="without a lost bit"):
+        trim.gather(reader({"checkerboard": 5, "inverse": 5}), [(27, 1.62)], trim.CODES, True)
+
+
+def test_run_that_misses_a_code_fails_when_every_code_is_asked():
+    with pytest.raises(TrimError, match="not solved"):
+        trim.gather(reader({"checkerboard": 1, "inverse": 0}), [(27, 1.62)], trim.CODES, False)
+
+
+@pytest.mark.parametrize("conditions", [[(0, 1.62), (70, 1.98)], [(70, 1.98), (0, 1.62)]])
+def test_conditions_keep_their_own_points(conditions):
+    shift = [0.01 * index for index in range(len(conditions))]
+    chip = trim.gather(reader(shift=shift), conditions, trim.CODES, stop=False)
+    assert len(chip) == 32
+    first, second = conditions
+    low = chip[first + ("checkerboard", 2)].vret
+    high = chip[second + ("checkerboard", 2)].vret
+    assert low == pytest.approx(0.25)
+    assert high == pytest.approx(0.24)
+
+
+def test_table_of_another_code_fails():
+    with pytest.raises(TrimError, match="holds code 3"):
+        trim.parse(table("checkerboard", 3), "checkerboard", 4)
 
 
 def test_missing_table_fails():
@@ -111,10 +194,70 @@ def test_garbled_table_fails(name, message):
 
 
 def test_table_without_cell_states_fails():
-    table = trim.read_table(CASES / "search" / "checkerboard.dat")
-    del table["d7_7"]
+    values = dict(table("checkerboard", 7))
+    del values["d7_7"]
     with pytest.raises(TrimError, match="cell states"):
-        trim.parse({"checkerboard": table, "inverse": table}, trim.CODES)
+        trim.parse(values, "checkerboard", 7)
+
+
+def test_table_without_a_current_fails():
+    values = dict(table("checkerboard", 7))
+    del values["i(vfss)"]
+    with pytest.raises(TrimError, match="i\\(vfss\\)"):
+        trim.parse(values, "checkerboard", 7)
+
+
+# Deck
+
+FOOTER = Path(__file__).parents[1] / "spice" / "footer.spice"
+
+
+def session(**options):
+    return trim.deck("header.spice", FOOTER, options.pop("conditions", [(27, 1.62)]),
+                     trim.CODES, **options)
+
+
+def test_deck_switches_mismatch():
+    assert ".param MC_MM_SWITCH=1" in session(mismatch=True)
+    assert ".param MC_MM_SWITCH=0" in session(mismatch=False)
+
+
+def test_deck_changes_temperature_in_place_and_supply_by_reset():
+    text = session(conditions=[(0, 1.62), (70, 1.62)])
+    assert text.count("option temp=70") == 2 and text.splitlines().count("reset") == 1
+    text = session(conditions=[(27, 1.62), (70, 1.98), (0, 1.62)])
+    assert text.count("option temp=70") == 2 and text.count("alterparam vdd=1.98") == 2
+    assert text.splitlines().count("reset") == 3
+    # Both 1.62 V conditions come before the supply changes.
+    assert text.index("option temp=0") < text.index("alterparam vdd=1.98")
+
+
+def test_deck_stops_at_the_first_loss_only_when_asked():
+    stopping = session(stop=True)
+    assert "if lost gt 0" in stopping and "if going * (7 gt floor0)" in stopping
+    assert "if floor0 ne 7\nlet need = 1" in stopping
+    solving = session(stop=False)
+    assert "if lost gt 0" not in solving and "if need" not in solving
+    for text in (stopping, solving):
+        lines = text.splitlines()
+        assert sum(line.startswith("if ") for line in lines) == sum(line == "end" for line in lines)
+
+
+def test_lost_count_takes_each_cell_with_its_stored_sign():
+    lines = "\n".join(trim.lost_count("checkerboard"))
+    # (0, 0) stores 0 and (0, 1) stores 1 in the checkerboard.
+    assert "((v(xarray.xc0_0.qb) - v(xarray.xc0_0.q)) lt half)" in lines
+    assert "((v(xarray.xc0_1.q) - v(xarray.xc0_1.qb)) lt half)" in lines
+    inverse = "\n".join(trim.lost_count("inverse"))
+    assert "((v(xarray.xc0_0.q) - v(xarray.xc0_0.qb)) lt half)" in inverse
+
+
+def test_footer_nodesets_spread_over_each_stack():
+    lines = trim.footer_nodesets(FOOTER)
+    bleed = sum(1 for line in lines if "xfoot.ba" in line) + 1
+    clamp = sum(1 for line in lines if "xfoot.ca" in line) + 1
+    assert f".nodeset v(xfoot.ba1)={{vdd-{trim.VRET_GUESS}*1/{bleed}}}" in lines
+    assert f".nodeset v(xfoot.ca1)={{(vdd-{trim.VRET_GUESS})*(1-1/{clamp})}}" in lines
 
 
 def test_missing_header_fails(tmp_path):

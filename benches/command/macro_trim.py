@@ -21,9 +21,10 @@ def main():
     # Code of the corner chip, as trimctl finds it at 27 C and 1.62 V
     chip = trim.search(header, netlist, directory)
 
-    # Sleeping operating point of array and footer at the row's condition
+    # Sleeping operating point of the nominal array and footer at the row's
+    # condition, the same devices as the macro deck
     points = trim.solve(header, netlist, settings["temp"], settings["vdd"], codes=(chip.code,),
-                        workdir=directory, name="sleep_op")
+                        workdir=directory, name="sleep_op", mismatch=False)
     vvss_op = {pattern: 1e3 * (settings["vdd"] - points[(pattern, chip.code)].vret)
                for pattern in trim.PATTERNS}
 

@@ -76,6 +76,7 @@ def main():
     chip = trim.search(header, netlist, directory)
     print(f"trim_code = {chip.code}")
 
+    # That code's VRET on the chip at each temperature
     results = {}
     for temp in TEMPERATURES:
         points = trim.solve(header, netlist, temp, settings["vdd"], codes=(chip.code,),

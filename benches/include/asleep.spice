@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* asleep.spice     whole macro asleep at code 7, pins in their sleep state
+* asleep.spice     whole macro asleep, pins in their sleep state
 * ------------------------------------------------------------------------------
 * Shared by the sleep testbenches, which set pat, fill and vns and run it.
 
@@ -7,7 +7,7 @@
 .include $ROOT/spice/array.spice
 .include $ROOT/benches/include/pattern.spice
 
-.param rsrc=200 pat=0 fill=-1 vns=0
+.param rsrc=200 pat=0 fill=-1 vns=0 code=7
 
 * The footer sets VVSS with picoamperes at the cold corners, so the default
 * gmin of 1 pS across every junction would move it; it is lowered here.
@@ -45,9 +45,12 @@ Rd14 d14 0 {rsrc}
 Rd15 d15 0 {rsrc}
 Vsleep sleep_src 0 pwl(0 0 10n 0 10.2n {vdd})
 Rsleep sleep_src sleep {rsrc}
-Rtrim0 trim0 vdd 10k
-Rtrim1 trim1 vdd 10k
-Rtrim2 trim2 vdd 10k
+Vtrim0 trim0_src 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+Rtrim0 trim0_src trim0 10k
+Vtrim1 trim1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Rtrim1 trim1_src trim1 10k
+Vtrim2 trim2_src 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Rtrim2 trim2_src trim2 10k
 Vref vref_src 0 {vdd-0.4}
 Rref vref_src vref 2k
 Cq0 q0 0 20f

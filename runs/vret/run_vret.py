@@ -15,6 +15,7 @@ this file again as `run_vret.py chip PHASE` with the corner's header and netlist
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -40,12 +41,13 @@ SETTLE_MV = 10
 LANES = 2
 
 # The phases run corner by corner in this order, so that a run cut short
-# still has the trim and the hot corner of every process corner.
+# still has the trim and the hot corner of every process corner. The
+# transient phase takes its reference points from the trim and cold phases.
 PHASES = {
     "trim": [(27, 1.62)],
     "hot": [(70, 1.98)],
-    "transient": [],
     "cold": [(70, 1.62), (0, 1.62), (0, 1.98), (27, 1.98)],
+    "transient": [],
     "margin": [],
 }
 
@@ -149,14 +151,29 @@ def ngspice(deck, folder, name):
         raise SystemExit(f"ngspice failed on {path}")
 
 
-def settling(folder, temp, vdd, code, header, netlist):
-    """Time (ms) after which VVSS stays within SETTLE_MV of its final value, and that value."""
+def settling(folder, temp, vdd, code, header, netlist, reference):
+    """Time (ms) after which VVSS stays within SETTLE_MV of the reference, and the final VVSS.
+
+    The reference is the operating point of the same condition and code. The
+    time is None when VVSS is still outside at the end of the run.
+    """
     ngspice(settle_deck(header, netlist, temp, vdd, code), folder, "settle")
     table = trim.read_table(folder / "settle.dat")
     time, vvss = next(iter(table.values())), table["v(vvss)"]
-    final = vvss[-1]
-    outside = [t for t, v in zip(time, vvss) if abs(v - final) > SETTLE_MV * 1e-3]
-    return (1e3 * outside[-1] if outside else 0.0), float(final)
+    outside = [t for t, v in zip(time, vvss) if abs(v - reference) > SETTLE_MV * 1e-3]
+    if outside and outside[-1] >= time[-1]:
+        return None, float(vvss[-1])
+    return (1e3 * outside[-1] if outside else 0.0), float(vvss[-1])
+
+
+def operating_vvss(corner, temp, vdd, code):
+    """Checkerboard VVSS at the operating point of a condition and code, from the records."""
+    for phase in PHASES:
+        path = record_path(phase, corner)
+        points = json.loads(path.read_text())["points"] if path else {}
+        if f"{temp}_{vdd}" in points:
+            return vdd - points[f"{temp}_{vdd}"][f"checkerboard_{code}"]["vret"]
+    raise SystemExit(f"{corner}: no operating point at {temp} C, {vdd} V")
 
 
 def nominal_svnm(folder, temp, vdd, vret, header, netlist):
@@ -208,33 +225,43 @@ def chip(phase):
     conditions = PHASES[phase]
     if phase == "trim" and corner == SLEEP_CURRENT[0]:
         conditions = conditions + [SLEEP_CURRENT[1:]]
-    for temp, vdd in conditions:
+    if conditions:
+        # One session solves every code at every condition of the phase, so
+        # the array is parsed once.
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            solved = trim.solve(header, netlist, temp, vdd, trim.CODES, folder,
-                                name=f"chip_{temp}_{vdd}")
+            solved = trim.solve(header, netlist, codes=trim.CODES, workdir=folder,
+                                name=f"chip_{phase}", conditions=conditions, stop=False)
         except trim.TrimError as error:
-            raise SystemExit(f"{corner} {temp} C {vdd} V: {error}")
+            raise SystemExit(f"{corner} {phase}: {error}")
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        record["session_cpu_s"] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
+    for temp, vdd in conditions:
+        at = {(pattern, code): value for (t, v, pattern, code), value in solved.items()
+              if (t, v) == (float(temp), float(vdd))}
         record["points"][f"{temp}_{vdd}"] = {f"{pattern}_{code}": record_of(value)
-                                             for (pattern, code), value in solved.items()}
+                                             for (pattern, code), value in at.items()}
         if (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
             # Unresolved points are kept and marked in the report, so the
             # search here is not strict; the product search fails on them.
-            result = trim.decide(solved, strict=False)
+            result = trim.decide(at, strict=False)
             record["code"] = int(result.code)
             print(trim.report(result))
         save()
 
     if phase == "transient":
         code = trimmed_code(corner)
-        record["settle_ms"] = float(settling(folder / "settle_cold", SETTLE_TEMP, trim.TRIM_VDD,
-                                             0, header, netlist)[0])
+        settle, _ = settling(folder / "settle_cold", SETTLE_TEMP, trim.TRIM_VDD, 0, header,
+                             netlist, operating_vvss(corner, SETTLE_TEMP, trim.TRIM_VDD, 0))
+        record["settle_ms"] = settle
         save()
         settle, final = settling(folder / "settle_trim", trim.TRIM_TEMP, trim.TRIM_VDD, code,
-                                 header, netlist)
-        record["settle_trim_ms"] = float(settle)
+                                 header, netlist,
+                                 operating_vvss(corner, trim.TRIM_TEMP, trim.TRIM_VDD, code))
+        record["settle_trim_ms"] = settle
         record["transient_vvss"] = float(final)
         save()
-        print(f"settle_ms = {record['settle_ms']:.3f}")
+        print(f"settle_ms = {SETTLE_MS if record['settle_ms'] is None else record['settle_ms']:.3f}")
 
     if phase == "margin":
         code = trimmed_code(corner)
@@ -543,7 +570,8 @@ def write_report(chips, bench):
         "",
         "A transient of the sleeping array and footer starts at sleep entry with VVSS at ground",
         f"and runs {SETTLE_MS} ms. The settling time is the last time VVSS lies more than",
-        f"{SETTLE_MV} mV from its final value. The cold run is at {SETTLE_TEMP} C, 1.62 V and code 0, the",
+        f"{SETTLE_MV} mV from its operating point of section 1 at the same condition and code.",
+        f"The cold run is at {SETTLE_TEMP} C, 1.62 V and code 0, the",
         "slowest code. The check run is at 27 C, 1.62 V and the trimmed code, and its final VVSS",
         "is set against the checkerboard's operating point of section 1.",
         "",
@@ -555,8 +583,10 @@ def write_report(chips, bench):
         result = search_of(chip) if chip else None
 
         def shown(name, digits):
-            value = chip.get(name)
-            return "not run" if value is None else f"{value:.{digits}f}"
+            if name not in chip:
+                return "not run"
+            value = chip[name]
+            return f"over {SETTLE_MS}" if value is None else f"{value:.{digits}f}"
 
         operating = "not run"
         if result is not None:
