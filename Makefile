@@ -7,6 +7,11 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 
+# A whole-macro transient holds about 2.8 GB and a trim session 1.7 GB, so
+# parallel runs are limited by memory as well as by cores.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ {jobs = int($$2 / 4000000); \
+          if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+
 .PHONY: all deps netlists layout macro test pending clean
 
 all: macro
@@ -40,7 +45,7 @@ macro: deps layout
 # Tests: the extractor's own tests, then every configuration whole
 test: deps layout
 	$(PYTHON) -m pytest -q
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
 pending:
