@@ -150,3 +150,36 @@ The crossings run (runs/crossings) found the VVSS bump of a whole-row write at 1
 1.62 V, 70 C, and a diagnosis run found 213 mV at ff, 1.98 V, 70 C, against the budget of
 150 mV. About 70% of it fell across the footer switch (W 10 um, L 0.5 um) and the rest across
 the grid. No row looked at the bump, because the write-time row runs at ss only.
+
+17. Window against settling in the footer
+=========================================
+
+The first bleed footer (three nfet_01v8 bleed diodes of W 80 um over five clamp diodes of
+W 10 um, L 0.5 um) gave a window from about 0.15 V to 0.52 V, and VVSS took 12 to 36 ms to
+settle at 0 C and code 0, against 10 ms. Widening the window with taller stacks lowers the
+current density and lengthens settling further. Shorter channels did not help in this kit:
+at 0.3 V across a diode-connected nfet_01v8, L 0.25 um carries 0.6 times the current per gate
+area of L 0.5 um. lvt devices in both stacks carry about five times the current for the same
+capacitance, so the footer now uses nfet_01v8_lvt, four bleed diodes over five clamp diodes,
+with single devices of one, two and four unit widths for the binary legs. Its window runs
+from about 0.30 V to 0.71 V, placed for the retention edge of the slow-NMOS corner, so code 0
+keeps every bit of the chip at tt, ss and fs.
+
+18. A starting guess that flipped skewed cells
+==============================================
+
+The trim search first reported that code 7 lost six bits of the sf chip at 0.70 V, while
+code 3 kept them all in a later run. The nodesets put every low storage node 0.33 V below
+VDD, above the metastable point of a skewed cell when VRET is 0.7 V, and Newton then found the
+other state. The guess is now the top of the code window, which leaves a low node at or below
+VVSS at every code.
+
+19. Temperature option in a control block
+=========================================
+
+Every operating point of the 256-cell array took 10 to 25 s after an option command had set
+the temperature in the control block, against about a second without it. The trim search
+takes its temperature from .temp and uses the option only where one session holds several
+temperatures. Even so, one search costs about 3 CPU-minutes over both patterns and eight
+codes, and the retention testbench, which must repeat it in each of its 200 runs, is left
+out of CI until the search is faster.

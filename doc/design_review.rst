@@ -147,8 +147,9 @@ corners. The table gives each finding, its fix and what covers it.
        leakage that the kit's models lack.
      - high
      - As B1: the bleed carries nanoamperes, at least ten times the array's current into VVSS.
-     - runs/vret (bleed against array current at 70 C, settling at 0 C); rows sleep_settled and
-       sleep_data_spread.
+     - runs/vret and runs/vret/footer.md; rows sleep_settled and sleep_data_spread. At 0 C VVSS
+       still lies 78 to 219 mV below its operating point after the macro testbench's 20 ms
+       sleep, so sleep_settled is unmet and listed in signoff/pending.
    * - B3
      - Whole words read every 1 as 0 after a sleep at fs, ss and tt at 1.98 V, far above any
        retention edge.
@@ -225,5 +226,6 @@ The footer of the bleed was reviewed by hand arithmetic before it was built.
    * - C4
      - A bleed ten times the array's current at ff is about one times at sf, hot.
      - high
-     - The bleed is sized against the array at every corner at 70 C and both supplies.
-     - runs/vret (bleed against array current); row sleep_settled.
+     - The bleed is sized against the array at every corner at 70 C and both supplies, with lvt
+       stacks for the current that settling needs when cold.
+     - runs/vret (bleed against array current, first cut); row sleep_settled (unmet at 0 C).
