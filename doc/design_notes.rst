@@ -183,3 +183,14 @@ takes its temperature from .temp and uses the option only where one session hold
 temperatures. Even so, one search costs about 3 CPU-minutes over both patterns and eight
 codes, and the retention testbench, which must repeat it in each of its 200 runs, is left
 out of CI until the search is faster.
+
+20. A StrongARM decision inside Gear steps at ff, cold
+======================================================
+
+With Gear steps the macro testbench read every corner's trimmed code without error except
+ff at 0 C and 1.98 V, where the second word after each wake read its 1s as 0 (16 bits). The
+saved waveforms show column 0 with its bitline at 1.94 V against a vref of 1.57 V while the
+StrongARM's reference side fell, in steps of 0.23 ns across the rise of sense enable. The
+read-path testbench, held to 50 ps steps, reads correctly at the same corner in 40 mismatch
+samples. The macro testbench needs its step bounded around sense enable, which it cannot yet
+afford in CI, and the function row stays open until it has it.

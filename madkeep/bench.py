@@ -68,8 +68,10 @@ def run(text, directory, name):
     path = directory / f"{name}.sp"
     path.write_text(text)
     try:
+        # Decks include further files by $ROOT, which ngspice reads from the
+        # environment.
         result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True,
-                                cwd=directory)
+                                cwd=directory, env={**os.environ, "ROOT": str(ROOT)})
     except FileNotFoundError:
         raise BenchError("ngspice not found") from None
     output = result.stdout + result.stderr

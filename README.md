@@ -9,8 +9,11 @@ The cell is a transmission-gate 10T cell. A write-assist transmission gate (T1, 
 opens the latch loop during a write, a transmission-gate access device (T2, WL/WLB) writes
 the floating node without a ratio fight, and a separate read stack (RAS and the stored node)
 discharges the bitline without touching the storage nodes, so read margin equals hold
-margin. In sleep the inverter sources sit on VVSS, which a trimmed stack of diode-connected
-NMOS lifts towards VDD until it carries the array's own leakage.
+margin. In sleep the inverter sources sit on VVSS. The footer sets VVSS with currents of its
+own: a bleed of diode-connected NMOS from VDD into VVSS, enabled only in sleep and weighted by
+the complement of the trim code, against a binary-weighted clamp of diode-connected NMOS from
+VVSS to ground. Both stacks are the same device kind, so a common threshold shift cancels and
+the retained voltage VRET = VDD - VVSS follows the ratio of the two stacks.
 
 ## 1. Block diagram
 
@@ -29,9 +32,9 @@ NMOS lifts towards VDD until it carries the array's own leakage.
  +--+------+  |   +-----+------------------+         |
     |         |         | bl[15:0]                   |
  +--v------+  |   +-----v------------------+   +-----v--------------+
- | rowdrv  |--+-->| array 16 x 16 bitcell  |-->| footer: switch and |
- | x16     |      | (VDD, VVSS, VSS)       |   | clamp legs base,   |
- +---------+      +-----+------------------+   | 1x, 2x, 4x         |
+ | rowdrv  |--+-->| array 16 x 16 bitcell  |-->| footer: switch,    |
+ | x16     |      | (VDD, VVSS, VSS)       |   | bleed (sleep only),|
+ +---------+      +-----+------------------+   | clamp legs         |
                         |                      +--------------------+
                   +-----v------------------+
                   | sa x16: StrongARM,     |--> q[15:0]
@@ -39,64 +42,102 @@ NMOS lifts towards VDD until it carries the array's own leakage.
                   +------------------------+
 ```
 
-## 2. Results
+## 2. Operation limits
 
-The table gives the figures measured so far against the specification's limits. All come
-from the schematic with estimated wire loads; nothing is drawn or extracted yet. Each names
-the run that made it; "signoff sim" stands for `signoff sim signoff/madkeep.toml`.
+The clock period must be at least 10 ns, with each phase at least 5 ns. After sleep falls,
+the first rising clock edge may follow no sooner than 20 ns (t_wake). The reference vref is a
+static pin, nominally VDD - 0.4 V, and the read path reads correctly from VDD - 0.5 V to
+VDD - 0.3 V. The trim code is static; code 7 is the strongest clamp (highest VRET).
 
-| Figure | Condition | Value | Limit | Run |
-|---|---|---|---|---|
-| Bits wrong after write, sleep at code 7, wake and read (both patterns) | tt, 1.8 V, 27 C | 0 of 512 | 0 | signoff run signoff/madkeep.toml --only spec |
-| VRET at wake, code 7 | tt, 1.8 V, 27 C | 0.776 V | | same run |
-| VVSS at wake against its settled value | tt, 1.8 V, 27 C | 5.0 mV | 10 mV (row sleep_settled, at the trimmed code) | same run |
-| Read access from the clock edge | ss, 1.62 V, 0 C / 70 C | 3.29 / 3.36 ns | 10 ns (stretch 6 ns) | signoff sim access --corner ss --samples 0 |
-| RAS to sense enable | ss, 1.62 V, 0 C / 70 C | 0.97 / 1.08 ns | | same run |
-| vref dip at sense, all columns reading 0 | ss, 1.62 V, 0 C / 70 C | 5.3 / 5.6 mV | | same run |
-| Write time from word-line rise, worst of 40 samples at each temperature | ss, 1.62 V, 0 C and 70 C | 0.69 ns | 5 ns | signoff run signoff/madkeep.toml --only spec |
-| Active hold SVNM, minimum of 40 samples at each corner | tt, ss, ff, sf, fs at 1.62 V | 470 mV (at sf) | 400 mV | signoff run signoff/madkeep.toml --only spec |
-| Sleep supply current, code 7 (untrimmed) | tt, 1.8 V, 27 C | 6.6 nA | 40 nA (stretch 15 nA) | signoff sim sleep --corner tt --samples 0 |
-| Spread of settled VVSS over all zeros, all ones and the checkerboard, code 7 | tt, 1.8 V, 27 C / fs, 1.62 V, 70 C | 11.4 / 35.2 mV | 10 mV (own row, unmet) | signoff sim sleep_pattern --corner tt,fs --samples 0 |
-| Transistors in the macro | | 3,965 | 4,000 | python3 scripts/count_devices.py |
+The macro and access testbenches run at exactly these limits (10 ns clock, first edge 20 ns
+after wake, vref at VDD - 0.4 V through 2 kOhm). The macro was also run once at a 20 ns and a
+100 ns clock at the typical corner, outside CI, with no bit wrong and no unchecked bit
+(`signoff sim` of the macro testbench generated with those periods, at commit 9fe6862, with
+the first cut of the bleed footer; runs/clock/run_clock.py repeats it).
 
-The sleep current above is taken at code 7, the strongest clamp, which bounds the trimmed
-current from above; the specification's row asks for the trimmed code and stays open until
-the trim search exists. The retained voltage of each clamp code at every corner comes from
-the footer design run in runs/vret (runs/vret/vret.md), whose operating points are not yet
-resolved to femtoamperes and are marked there.
+## 3. Results
 
-The final transient of the whole-macro testbench (write, sleep, wake and read of both
-patterns) took 211 s of processor time in the spec run above, inside the 4 core-minute
-budget. The whole testbench, with parsing and the two settling transients that fix the sleep
-lengths, took 6.0 minutes when run alone with `signoff sim`. CI (.ci/run on a clean clone) took 662 s
-of wall time on an 8-core machine and 30.7 core-minutes, of which the planted fault's rerun
-of the macro testbench took 292 s.
+The table gives each figure against the specification's limit, with the corners and the run
+that made it. The bitcell is the extracted layout (capacitance only) in every testbench;
+the periphery, the footer and the wire loads outside the array are schematic. "CI" is
+`signoff run signoff/madkeep.toml` as `make test` calls it, on a clean clone.
 
-## 3. Set-up and use
+| Figure | Condition | Value | Limit | Netlist | Run |
+|---|---|---|---|---|---|
+| Bits wrong, both patterns, code 7 (function_typ) | tt, 1.8 V, 27 C | 0 of 512 | 0 | extracted cell | CI |
+| Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at 19 points; 16 at ff, 0 C, 1.98 V (unmet, design note 20) | 0 | extracted cell | CI |
+| Trimmed code of the corner chip (27 C, 1.62 V) | tt, ss, ff, sf, fs | 2, 2, 3, 5, 2 | | extracted cell | CI (macro_trim) |
+| VRET at the trimmed code, nominal | all 20 function points | 393 to 738 mV | | extracted cell | CI (macro_trim) |
+| VVSS at wake against its operating point (sleep_settled) | all 20 function points | 1.5 to 10 mV at 7 points, 12 to 252 mV at 13 (unmet) | 10 mV | extracted cell | CI |
+| VVSS at the first clock edge, 20 ns after wake | all 20 function points | 0.0 mV | 50 mV (own row) | extracted cell | CI |
+| Sleep supply current, trimmed code 2 | tt, 1.8 V, 27 C | 9.3 nA | 40 nA (stretch 15 nA) | extracted cell | signoff sim sleep_trim --corner tt --samples 0 |
+| Settled VVSS spread over all zeros, all ones, checkerboard, code 7 | tt / fs | 0.00 / 0.10 mV | 10 mV (own row) | extracted cell | CI |
+| Read access from the clock edge, 10 ns clock | ss, 1.62 V, 0 / 70 C | 3.81 / 3.77 ns | 10 ns (stretch 6 ns) | extracted cell | CI |
+| Read errors, read path, vref at VDD - 0.4, - 0.5 and - 0.3 V, 40 samples | ss and ff, 0 and 70 C | 0 | 0 (own rows) | extracted cell | CI |
+| Bitline swing past vref at sense enable, 40 samples | ss and ff, 0 and 70 C | 295 mV worst (ss, 70 C) | 200 mV (own row) | extracted cell | CI |
+| Read errors with mismatch, access testbench, 8 samples | ss, 1.62 V, 0 and 70 C | 0 (tacc 3.38 to 3.49 ns) | | schematic cell | signoff sim access --corner ss --samples 8, recorded |
+| Write time from word-line rise, 40 samples | ss, 1.62 V, 0 and 70 C | 1.17 ns | 5 ns | extracted cell | CI |
+| VVSS bump of a whole-row write | ff, 1.98 V, 70 C | 121 mV | 150 mV (own row) | extracted cell | CI |
+| Active hold SVNM, 40 samples at each corner | five corners, 1.62 V | 470 mV (sf) | 400 mV | extracted cell | CI |
+| Hold SVNM of the drawn cell alone, nominal | five corners, 1.62 V | 504 mV (sf) | 400 mV | extracted cell | CI (signoff/bitcell.toml) |
+| StrongARM input offset, sigma of 40 samples / noise, a .noise estimate | ss, 70 C | 19.7 mV / 4.4 mV rms | | schematic | unit testbenches, recorded |
+| Transistors in the macro | | 3,970 | 4,000 (budget) | | python3 scripts/count_devices.py |
 
-Two commands do all the set-up on a fresh machine with the PDK, ngspice and signoff installed:
+The retention row (hold SVNM at the trimmed code's VRET, 40 samples) is not measured in CI:
+its testbench, benches/command/retention.py, repeats the corner chip's trim search in every
+run, about 3 CPU-minutes, and stays out of the configuration until the search is faster. The
+sleep current comes from a run of the sleep_trim testbench alone after a fix to how its deck
+finds its include files; the CI run listed above had failed that testbench for that reason.
+The sleep current is taken at the trimmed code of the typical chip. VRET per code of the footer
+alone is in runs/vret/footer.md, and doc/vret_code.png plots it at 27 C: the five corners lie
+within 10 mV of each other at every code, because bleed and clamp are the same device. The
+design run of the first bleed footer, with the array, the chip's trim and settling, is in
+runs/vret/vret.md and is not yet redone for the present footer. Each block's shortest
+testbench at the crossing corners (slow and cold, fast and hot at 1.62 V, passives against
+transistors) is in runs/crossings/crossings.md.
+
+## 4. Drawn bitcell
+
+The bitcell is drawn by layout/bitcell.tcl from the kit's Magic device generators. Both
+inverters are the same drawing moved along the row, so they match in orientation and
+surroundings. The cell is 6.10 x 3.83 um (23.36 um2) and the 16 x 16 unit array 97.6 x
+61.28 um (5,981 um2). signoff/bitcell.toml checks both with zero DRC errors (KLayout and
+Magic), an LVS match, and the cell's hold SVNM at every corner, and catches the planted layout
+fault (tests/faults/bitcell_read_gate_open.patch) by LVS.
+
+![Bitcell and a 2 x 2 tile](doc/bitcell_layout.png)
+
+## 5. Set-up and use
+
+Two commands do all the set-up on a fresh machine with the PDK, ngspice, Magic, KLayout,
+Netgen and signoff installed:
 
 | Command | What it does |
 |---|---|
-| `make macro` | Installs the Python packages and runs the main job, the whole macro at the typical corner |
-| `make test` | Installs the Python packages, runs pytest, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending |
+| `make macro` | Makes the Python environment under build/venv, draws the bitcell, and runs the main job, the whole macro at the typical corner |
+| `make test` | The same set-up, then pytest, `signoff run` whole on each configuration in signoff/, and signoff/pending |
 
-CI (.ci/run) calls `make test`.
+CI (.ci/run) installs missing system tools and calls `make test`. Python packages are pinned
+in requirements.txt and installed into build/venv.
 
 signoff is a tool this project needs: it holds every figure to the specification's limits
-in signoff/madkeep.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists
-the parts of the specification that are not built yet.
+in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which also lists the parts of the specification that are not built yet.
 
-## 4. Layout of the project
+CI_TIME
+
+## 6. Layout of the project
 
 | Path | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit for each leaf (bitcell, predec, rowdrv, colper, sa, footer, ctrl); array.spice and madkeep.spice are generated by scripts/gen_netlists.py |
+| layout/ | The bitcell and array layout script, the array's schematic for LVS and its generator, and the layout plot |
 | benches/ | ngspice testbenches; macro.sp, access.sp and include/pattern.spice are generated by scripts/gen_benches.py |
-| benches/unit/ | Unit testbenches of the column and the sense amplifier, outside CI |
-| madkeep/ | The N-curve extractor (SVNM, SINM, WTV, WTI) |
-| runs/vret/ | Design run of the footer: VRET per code and corner, with its generator |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| benches/command/ | Command testbenches that find the corner chip's trimmed code first (macro_trim, sleep_trim, retention) |
+| benches/unit/ | Unit testbenches of the column, the sense amplifier and its noise, outside CI |
+| madkeep/ | The N-curve extractor, the trim search of the corner chip and the command-testbench helpers |
+| runs/ | Design runs outside CI: footer (vret), crossing corners, slower clocks |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | Design review table and design notes |
+| doc/ | Design review table, design notes and plots |
