@@ -125,7 +125,12 @@ in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the parts of the specification that are not built yet.
 
-CI_TIME
+A run of .ci/run on a clean clone of this tree on an 8-core, 24 GB machine took 64.0 minutes
+of wall time and 335 core-minutes (330.7 user, 4.5 system), with signoff run at six parallel
+jobs, the number that memory allows for whole-macro transients of 2.8 GB. The twenty
+macro_trim runs take about 240 of those core-minutes: each repeats the trim search of the
+corner chip (about 3 CPU-minutes) and a Gear transient of the whole macro (8 to 13 minutes).
+This is over the 200 core-minutes and 30 minutes that CI aims at.
 
 ## 6. Layout of the project
 
