@@ -163,7 +163,10 @@ area of L 0.5 um. lvt devices in both stacks carry about five times the current 
 capacitance, so the footer now uses nfet_01v8_lvt, four bleed diodes over five clamp diodes,
 with single devices of one, two and four unit widths for the binary legs. Its window runs
 from about 0.30 V to 0.71 V, placed for the retention edge of the slow-NMOS corner, so code 0
-keeps every bit of the chip at tt, ss and fs.
+keeps every bit of the chip at tt, ss and fs. The figures for the rejected footers and for the
+channel lengths come from scratch ngspice runs of the footer alone (schematic, nominal
+devices, 0.7 pF on VVSS) that were not kept in the project; the present footer's VRET comes
+from runs/vret/footer_alone.py.
 
 18. A starting guess that flipped skewed cells
 ==============================================
