@@ -8,7 +8,8 @@
 
 runs `signoff sim runs/vret/footer.toml footer` at the five corners, which calls
 this file again as `footer_alone.py bench` with each corner's header and
-netlist, and writes runs/vret/footer.md and doc/vret_code.png.
+netlist, and writes runs/vret/footer.md. The plot of VRET against code comes
+from the design run with the array, runs/vret/run_vret.py.
 """
 
 import os
@@ -26,7 +27,6 @@ CONDITIONS = ((27, 1.62), (0, 1.62), (70, 1.62), (27, 1.8), (70, 1.98))
 CODES = range(8)
 OUT = "build/vret_footer"
 REPORT = ROOT / "runs" / "vret" / "footer.md"
-PLOT = ROOT / "doc" / "vret_code.png"
 
 
 def name(temp, vdd, code):
@@ -97,21 +97,6 @@ def main():
             row = " | ".join(f"{table[corner][name(temp, vdd, c)]:.0f}" for c in CODES)
             lines.append(f"| {corner} | {temp} | {vdd} | {row} |")
     REPORT.write_text("\n".join(lines) + "\n")
-
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
-    for corner in CORNERS:
-        axes.plot(list(CODES), [table[corner][name(27, 1.62, c)] for c in CODES], marker="o",
-                  markersize=3, label=corner)
-    axes.set_xlabel("Trim code")
-    axes.set_ylabel("VRET (mV)")
-    axes.set_title("Footer alone, 27 C, 1.62 V (schematic)", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(PLOT)
 
 
 if __name__ == "__main__":
