@@ -74,6 +74,7 @@ class Point:
     array_pa: float
     supply_pa: float
     residual_pa: float
+    array_residual_pa: float = 0.0
     lost: list = field(default_factory=list)
 
     @property
@@ -157,12 +158,13 @@ def deck(header, netlist, conditions, codes, name="trim", mismatch=True, stop=Tr
         "* which parses the array again. From nodesets of another supply Newton",
         "* finds many cells in the wrong state.",
         "Vdd    vdd    0      {vdd}",
+        "Vfdd   fdd    0      {vdd}",
         "Vss    vss    0      0",
         "Vfss   fss    0      0",
         "Vact   act    0      0",
         "Xarray " + bitlines + " " + rows + " vdd vvssa vss array",
         "Varr   vvssa  vvss   0",
-        "Xfoot  vvss act trim0 trim1 trim2 vdd fss footer",
+        "Xfoot  vvss act trim0 trim1 trim2 fdd fss footer",
         "",
         "* Trim pins",
         "* One code source drives the three pins through their register's output",
@@ -189,7 +191,7 @@ def deck(header, netlist, conditions, codes, name="trim", mismatch=True, stop=Tr
                          f" v({cell(row, column)}.qb)={low}")
 
     # Control block
-    probes = ["v(vdd)", "v(vvss)", "i(Varr)", "i(Vfss)", "i(Vdd)", "i(Vss)", "i(Vact)",
+    probes = ["v(vdd)", "v(vvss)", "i(Varr)", "i(Vfss)", "i(Vfdd)", "i(Vdd)", "i(Vss)", "i(Vact)",
               "i(Vcode)", "i(Vi0)", "i(Vi1)", "i(Vi2)"]
     nodes = " ".join(f"{cell(r, c)}.q {cell(r, c)}.qb" for r in range(ROWS) for c in range(COLUMNS))
     differences = [f"d{r}_{c}" for r in range(ROWS) for c in range(COLUMNS)]
@@ -262,8 +264,10 @@ def footer_nodesets(netlist):
     """Starting voltages of the footer's inner nodes, spread evenly over each stack.
 
     Newton steps from the rails on the inner nodes of a diode stack fail at
-    these currents, so every inner node starts between its stack's ends. The
-    stack heights are read from the base legs (ba1, ba2, ... and ca1, ca2, ...).
+    these currents, so every inner node starts between its stack's ends, and
+    the top of each enabled clamp leg (cbt, ...) at VVSS. The stack heights are
+    read from the base legs (ba1, ba2, ... and ca1, ca2, ...). The trim
+    inverters' outputs are driven and get no starting voltage.
     """
     nodes = footer_nodes(netlist)
     bleed = 1 + sum(1 for node in nodes if re.fullmatch(r"ba\d+", node))
@@ -272,8 +276,12 @@ def footer_nodesets(netlist):
     for node in nodes:
         inner_bleed = re.fullmatch(r"b[a-z](\d+)", node)
         inner_clamp = re.fullmatch(r"c[a-z](\d+)", node)
+        if node.startswith("trimb"):
+            continue
         if node.startswith("bt"):
             value = "vdd"
+        elif re.fullmatch(r"c[a-z]t", node):
+            value = f"vdd-{VRET_GUESS}"
         elif inner_bleed:
             value = f"vdd-{VRET_GUESS}*{inner_bleed.group(1)}/{bleed}"
         elif inner_clamp:
@@ -288,12 +296,20 @@ def footer_nodesets(netlist):
 # Output
 # ------------------------------------------------------------------------------
 
-# Residual
+# Residuals
 # Every current into ground passes a source, and a pin source's current is
 # that of its series meter Vi, so these sum to zero at a true operating point.
-GROUNDED = ("i(vdd)", "i(vss)", "i(vfss)", "i(vact)", "i(vcode)")
+# The footer has its own supply source, so its residual, which decides whether
+# a point is resolved, is taken over the footer's own terminals. The array's
+# VDD current carries a rounding error of a few pA, because VDD is the body
+# terminal of about a thousand PMOS, each with the kit's 50 ohm body resistor
+# network, so the current is a small difference of large terms. That error is
+# kept apart as array_residual_pa, and the supply current is taken from the
+# array's other terminals and the footer's own source.
+GROUNDED = ("i(vdd)", "i(vfdd)", "i(vss)", "i(vfss)", "i(vact)", "i(vcode)")
+FOOTER = ("i(vfdd)", "i(vfss)", "i(vact)")
 PINS = ("i(vi0)", "i(vi1)", "i(vi2)")
-NEEDED = ("code", "v(vdd)", "v(vvss)", "i(varr)", "i(vfss)", "i(vact)", "bleed") + GROUNDED + PINS
+NEEDED = ("code", "v(vdd)", "v(vvss)", "i(varr)", "bleed") + GROUNDED + PINS
 
 
 def read_table(path):
@@ -378,9 +394,10 @@ def point(pattern, code, values, cells):
         footer_pa=1e12 * values["i(vfss)"],
         bleed_pa=1e12 * abs(values["bleed"]),
         array_pa=1e12 * values["i(varr)"],
-        supply_pa=-1e12 * values["i(vdd)"],
-        residual_pa=1e12 * (sum(values[name] for name in GROUNDED)
-                            - sum(values[name] for name in PINS)),
+        supply_pa=1e12 * (values["i(vss)"] + values["i(varr)"] - values["i(vfdd)"]),
+        residual_pa=1e12 * (sum(values[name] for name in FOOTER)
+                            - sum(values[name] for name in PINS) - values["i(varr)"]),
+        array_residual_pa=1e12 * (values["i(vdd)"] + values["i(vss)"] + values["i(varr)"]),
         lost=lost_cells(cells, pattern, vret),
     )
 

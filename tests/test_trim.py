@@ -103,18 +103,33 @@ def test_table_gives_vret_currents_and_lost_cells():
     assert point.bleed_pa == pytest.approx(180.0)
     assert point.supply_pa == pytest.approx(300.0)
     assert point.residual_pa == pytest.approx(0.0, abs=1e-9)
+    assert point.array_residual_pa == pytest.approx(0.0, abs=1e-9)
     assert point.lost == [(3, 5)]
     assert trim.parse(table("inverse", 3), "inverse", 3).lost == [(10, 2)]
     assert trim.parse(table("inverse", 4), "inverse", 4).lost == []
 
 
-def test_residual_sums_the_grounded_sources():
+def test_residual_sums_the_footer_terminals():
     values = dict(table("checkerboard", 5))
-    values["i(vdd)"] = values["i(vdd)"] - 5e-12
+    values["i(vfdd)"] = values["i(vfdd)"] - 5e-12
     assert trim.parse(values, "checkerboard", 5).residual_pa == pytest.approx(-5.0)
     values = dict(table("checkerboard", 5))
     values["i(vi1)"] = values["i(vi1)"] + 3e-12
     assert trim.parse(values, "checkerboard", 5).residual_pa == pytest.approx(-3.0)
+    values = dict(table("checkerboard", 5))
+    values["i(varr)"] = values["i(varr)"] + 4e-12
+    point = trim.parse(values, "checkerboard", 5)
+    assert point.residual_pa == pytest.approx(-4.0)
+    assert point.array_residual_pa == pytest.approx(4.0)
+
+
+def test_array_residual_stays_apart_from_the_footer():
+    values = dict(table("checkerboard", 5))
+    values["i(vdd)"] = values["i(vdd)"] - 6e-12
+    point = trim.parse(values, "checkerboard", 5)
+    assert point.residual_pa == pytest.approx(0.0, abs=1e-9)
+    assert point.array_residual_pa == pytest.approx(-6.0)
+    assert point.supply_pa == pytest.approx(300.0)
 
 
 def test_every_code_solved_gives_the_search():

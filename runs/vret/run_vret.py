@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_vret.py      footer design run over corners, supplies and codes
 # ------------------------------------------------------------------------------
-"""Design run of the sleep footer. From the project root:
+"""Design run of the sleep footer with the corner chip. From the project root:
 
     build/venv/bin/python runs/vret/run_vret.py           all phases, then the report
     build/venv/bin/python runs/vret/run_vret.py report    report from the records alone
@@ -15,7 +15,6 @@ this file again as `run_vret.py chip PHASE` with the corner's header and netlist
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,33 +22,56 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from madkeep import ncurve, trim  # noqa: E402
+from madkeep import trim  # noqa: E402
 
 COMMAND = "build/venv/bin/python runs/vret/run_vret.py"
 WORK = Path("build/vret")
 CONFIG = WORK / "vret.toml"
 REPORT = Path("runs/vret/vret.md")
 PLOT = Path("doc/vret_code.png")
+LAYOUT = "build/layout/bitcell.gds"
+INPUTS = ("spice/footer.spice", "spice/array.spice", "layout/bitcell.tcl", "madkeep/trim.py",
+          "runs/vret/run_vret.py")
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPS = (0, 27, 70)
 SUPPLIES = (1.62, 1.98)
 SLEEP_CURRENT = ("tt", 27, 1.8)
 PERIPHERY_NA = 6.6
-SETTLE_TEMP = 0
+STRETCH_NA = 15
+BLEED_RATIO = 10
+SETTLE = (0, 1.62)
 SETTLE_MS = 20
 SETTLE_MV = 10
-LANES = 2
+SETTLE_LIMIT_MS = 10
+LANES = 3
 
-# The phases run corner by corner in this order, so that a run cut short
-# still has the trim and the hot corner of every process corner. The
-# transient phase takes its reference points from the trim and cold phases.
+# Phases
+# Started in this order, so that a run cut short still has the trim and the
+# sleep entry of every corner. The sleep-entry phases wait for the operating
+# points they are checked against. The body phase repeats the cold point of
+# the fast-NMOS corner with the kit's body resistors switched off.
 PHASES = {
     "trim": [(27, 1.62)],
-    "hot": [(70, 1.98)],
-    "cold": [(70, 1.62), (0, 1.62), (0, 1.98), (27, 1.98)],
-    "transient": [],
-    "margin": [],
+    "cold": [(0, 1.62)],
+    "settle_trim": [],
+    "settle_zero": [],
+    "hot": [(70, 1.62)],
+    "hot_high": [(70, 1.98)],
+    "cold_high": [(0, 1.98)],
+    "high": [(27, 1.98)],
+    "body": [(0, 1.62)],
 }
+NEEDS = {"settle_trim": ("trim", "cold"), "settle_zero": ("cold",)}
+BODY_CORNER = "fs"
+
+
+def bench_name(phase):
+    return f"vret_{phase}"
+
+
+def phase_corners(phase):
+    return (BODY_CORNER,) if phase == "body" else CORNERS
 
 
 # ------------------------------------------------------------------------------
@@ -69,6 +91,9 @@ def settle_deck(header, netlist, temp, vdd, code):
         f".option seed={trim.CHIP_SEED}",
         f".temp {temp}",
         f".param vdd={vdd}",
+        "",
+        "* The default gmin of 1 pS holds the sleeping array's VVSS hundreds of",
+        "* millivolts low when cold, so it sits far below the junction currents.",
         ".options gmin=1e-18 abstol=1e-16 method=gear",
         "Vdd    vdd    0      {vdd}",
         "Vss    vss    0      0",
@@ -105,41 +130,6 @@ def settle_deck(header, netlist, temp, vdd, code):
     return "\n".join(lines) + "\n"
 
 
-def svnm_deck(header, netlist, temp, vdd, vret):
-    """Sleep N-curves of a nominal cell on VVSS forced to vdd - vret."""
-    lines = [
-        "madkeep vret: sleep N-curves of a nominal cell",
-        f".include {header}",
-        f".include {netlist}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        ".options gmin=1e-18",
-        "Vdd  vdd    0  {vdd}",
-        f"Vns  vvssn  0  {{vdd-{vret:.4f}}}",
-        "Xq   vdd 0 vdd 0 vdd 0 vdd vvssn 0 bitcell",
-        "Xqb  vdd 0 vdd 0 vdd 0 vdd vvssn 0 bitcell",
-        "Vq   xq.q    0  0",
-        "Vqb  xqb.qb  0  0",
-        ".control",
-        "set num_threads=1",
-        "save i(Vq) i(Vqb)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "let top = @vdd[dc]",
-        f"let bottom = top - {vret:.4f}",
-        "dc Vq $&bottom $&top 0.25m",
-        "let iin = -i(Vq)",
-        "wrdata ncurve_q.dat iin",
-        "dc Vqb $&bottom $&top 0.25m",
-        "let iin = -i(Vqb)",
-        "wrdata ncurve_qb.dat iin",
-        "echo \"end of run\"",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def ngspice(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = (folder / f"{name}.sp").resolve()
@@ -154,8 +144,7 @@ def ngspice(deck, folder, name):
 def settling(folder, temp, vdd, code, header, netlist, reference):
     """Time (ms) after which VVSS stays within SETTLE_MV of the reference, and the final VVSS.
 
-    The reference is the operating point of the same condition and code. The
-    time is None when VVSS is still outside at the end of the run.
+    The time is None when VVSS is still outside at the end of the run.
     """
     ngspice(settle_deck(header, netlist, temp, vdd, code), folder, "settle")
     table = trim.read_table(folder / "settle.dat")
@@ -166,23 +155,21 @@ def settling(folder, temp, vdd, code, header, netlist, reference):
     return (1e3 * outside[-1] if outside else 0.0), float(vvss[-1])
 
 
-def operating_vvss(corner, temp, vdd, code):
-    """Checkerboard VVSS at the operating point of a condition and code, from the records."""
-    for phase in PHASES:
-        path = record_path(phase, corner)
-        points = json.loads(path.read_text())["points"] if path else {}
-        if f"{temp}_{vdd}" in points:
-            return vdd - points[f"{temp}_{vdd}"][f"checkerboard_{code}"]["vret"]
-    raise SystemExit(f"{corner}: no operating point at {temp} C, {vdd} V")
-
-
-def nominal_svnm(folder, temp, vdd, vret, header, netlist):
-    ngspice(svnm_deck(header, netlist, temp, vdd, vret), folder, "svnm")
-    try:
-        return min(margin.svnm_mv for margin in ncurve.cell_margins(folder).values())
-    except ncurve.CurveError as error:
-        print(f"{folder}: {error}", file=sys.stderr)
-        return None
+def body_header(header, folder):
+    """Copy of the corner's header whose transistor models have no body resistors."""
+    text = Path(header).read_text()
+    found = re.search(r"^\.include\s+(\S*models_fet\.spice)\s*$", text, re.M)
+    if found is None:
+        raise SystemExit(f"{header}: no models_fet.spice include")
+    models = folder / "models_fet_rbodymod0.spice"
+    kit = Path(found.group(1)).read_text()
+    changed, count = re.subn(r"rbodymod\s*=\s*1\b", "rbodymod = 0", kit)
+    if count == 0:
+        raise SystemExit(f"{found.group(1)}: no rbodymod = 1 to switch off")
+    models.write_text(changed)
+    copy = folder / "header_rbodymod0.spice"
+    copy.write_text(text.replace(found.group(1), str(models.resolve())))
+    return copy
 
 
 # ------------------------------------------------------------------------------
@@ -195,21 +182,46 @@ def record_of(point):
             "footer_pa": float(point.footer_pa), "bleed_pa": float(point.bleed_pa),
             "array_pa": float(point.array_pa), "supply_pa": float(point.supply_pa),
             "residual_pa": float(point.residual_pa),
+            "array_residual_pa": float(point.array_residual_pa),
             "lost": [[int(row), int(column)] for row, column in point.lost],
             "resolved": bool(point.resolved)}
 
 
 def record_path(phase, corner):
-    found = sorted((WORK / f"{phase}_{corner}" / "spec" / phase).glob("*/chip.json"))
+    found = sorted((WORK / f"{phase}_{corner}" / "spec" / bench_name(phase)).glob("*/chip.json"))
     return found[0] if found else None
+
+
+def load(phase, corner):
+    path = record_path(phase, corner)
+    return json.loads(path.read_text()) if path else None
 
 
 def trimmed_code(corner):
     """The corner chip's code from the record of the trim phase."""
-    path = record_path("trim", corner)
-    if path is None:
+    record = load("trim", corner)
+    if record is None or "code" not in record:
         raise SystemExit(f"{corner}: the trim phase has no record")
-    return json.loads(path.read_text())["code"]
+    return record["code"]
+
+
+def operating_vvss(corner, temp, vdd, code):
+    """Checkerboard VVSS at the operating point of a condition and code, from the records."""
+    for phase in PHASES:
+        record = load(phase, corner) if phase != "body" else None
+        points = record["points"] if record else {}
+        if f"{temp}_{vdd}" in points:
+            return vdd - points[f"{temp}_{vdd}"][f"checkerboard_{code}"]["vret"]
+    raise SystemExit(f"{corner}: no operating point at {temp} C, {vdd} V")
+
+
+def revision():
+    """Short commit, and the inputs of the run that differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    status = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT,
+                            capture_output=True, text=True).stdout
+    return {"commit": commit, "changed": sorted(line[3:] for line in status.splitlines())}
 
 
 def chip(phase):
@@ -217,31 +229,30 @@ def chip(phase):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    record = {"corner": corner, "points": {}}
+    record = {"corner": corner, "phase": phase, "points": {}, **revision()}
 
     def save():
         (folder / "chip.json").write_text(json.dumps(record, indent=1))
 
-    conditions = PHASES[phase]
+    conditions = list(PHASES[phase])
     if phase == "trim" and corner == SLEEP_CURRENT[0]:
-        conditions = conditions + [SLEEP_CURRENT[1:]]
+        conditions.append(SLEEP_CURRENT[1:])
+    if phase == "body":
+        header = body_header(header, folder)
     if conditions:
-        # One session solves every code at every condition of the phase, so
-        # the array is parsed once.
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # One session solves every code of the phase, so the array is parsed
+        # once for each pattern.
         try:
             solved = trim.solve(header, netlist, codes=trim.CODES, workdir=folder,
                                 name=f"chip_{phase}", conditions=conditions, stop=False)
         except trim.TrimError as error:
             raise SystemExit(f"{corner} {phase}: {error}")
-        end = resource.getrusage(resource.RUSAGE_CHILDREN)
-        record["session_cpu_s"] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     for temp, vdd in conditions:
         at = {(pattern, code): value for (t, v, pattern, code), value in solved.items()
               if (t, v) == (float(temp), float(vdd))}
         record["points"][f"{temp}_{vdd}"] = {f"{pattern}_{code}": record_of(value)
                                              for (pattern, code), value in at.items()}
-        if (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
+        if phase == "trim" and (temp, vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD):
             # Unresolved points are kept and marked in the report, so the
             # search here is not strict; the product search fails on them.
             result = trim.decide(at, strict=False)
@@ -249,101 +260,19 @@ def chip(phase):
             print(trim.report(result))
         save()
 
-    if phase == "transient":
-        code = trimmed_code(corner)
-        settle, _ = settling(folder / "settle_cold", SETTLE_TEMP, trim.TRIM_VDD, 0, header,
-                             netlist, operating_vvss(corner, SETTLE_TEMP, trim.TRIM_VDD, 0))
-        record["settle_ms"] = settle
+    if phase in NEEDS:
+        code = trimmed_code(corner) if phase == "settle_trim" else 0
+        temp, vdd = SETTLE
+        reference = operating_vvss(corner, temp, vdd, code)
+        settle, final = settling(folder, temp, vdd, code, header, netlist, reference)
+        record["settle"] = {"code": code, "temp": temp, "vdd": vdd, "ms": settle,
+                            "final_vvss": final, "operating_vvss": reference}
         save()
-        settle, final = settling(folder / "settle_trim", trim.TRIM_TEMP, trim.TRIM_VDD, code,
-                                 header, netlist,
-                                 operating_vvss(corner, trim.TRIM_TEMP, trim.TRIM_VDD, code))
-        record["settle_trim_ms"] = settle
-        record["transient_vvss"] = float(final)
-        save()
-        print(f"settle_ms = {SETTLE_MS if record['settle_ms'] is None else record['settle_ms']:.3f}")
-
-    if phase == "margin":
-        code = trimmed_code(corner)
-        record["svnm"] = {}
-        for temp, vdd in ((0, 1.62), (70, 1.62), (0, 1.98), (70, 1.98)):
-            points = {}
-            for other in PHASES:
-                path = record_path(other, corner)
-                if path and f"{temp}_{vdd}" in json.loads(path.read_text())["points"]:
-                    points = json.loads(path.read_text())["points"][f"{temp}_{vdd}"]
-            if not points:
-                continue
-            lowest = min(points[f"{pattern}_{code}"]["vret"] for pattern in trim.PATTERNS)
-            record["svnm"][f"{temp}_{vdd}"] = nominal_svnm(
-                folder / f"svnm_{temp}_{vdd}", temp, vdd, lowest, header, netlist)
-            save()
+        print(f"vvss_final_mv = {1e3 * final:.2f}")
+        print(f"vvss_gap_mv = {1e3 * (final - reference):.3f}")
+        if settle is not None:
+            print(f"settle_ms = {settle:.3f}")
     return 0
-
-
-# ------------------------------------------------------------------------------
-# Switch bench, whole-row write and wake
-# ------------------------------------------------------------------------------
-
-def switch_deck():
-    """Wake from the sleep VVSS, then row 0 written with the inverse of the checkerboard."""
-    bitlines = " ".join(f"bl{c}" for c in range(trim.COLUMNS))
-    rows = ["wl0 wlb0 was0 wasb0 vss"] + ["vss vdd vss vdd vss"] * (trim.ROWS - 1)
-    lines = [
-        "madkeep vret: footer switch, wake and row-write bump",
-        ".include $ROOT/spice/array.spice",
-        "",
-        "* Row lines and bitlines come through 200 ohm, about the output",
-        "* resistance of the row drivers and write drivers, with 100 ps edges.",
-        "Vdd    vdd    0      {vdd}",
-        "Vss    vss    0      0",
-        "Vact   actsrc 0      pwl(0 0 20n 0 20.1n {vdd})",
-        "Ract   actsrc act    200",
-        "Vtrim  trim   0      {vdd}",
-        "Vwl    wlsrc  0      pwl(0 0 50n 0 50.1n {vdd} 54n {vdd} 54.1n 0)",
-        "Vwlb   wlbsrc 0      pwl(0 {vdd} 50n {vdd} 50.1n 0 54n 0 54.1n {vdd})",
-        "Vwas   wassrc 0      pwl(0 0 50n 0 50.1n {vdd} 53n {vdd} 53.1n 0)",
-        "Vwasb  wasbsrc 0     pwl(0 {vdd} 50n {vdd} 50.1n 0 53n 0 53.1n {vdd})",
-        "Rwl    wlsrc  wl0    200",
-        "Rwlb   wlbsrc wlb0   200",
-        "Rwas   wassrc was0   200",
-        "Rwasb  wasbsrc wasb0 200",
-    ]
-    for column in range(trim.COLUMNS):
-        new = "0" if trim.stored(0, column, "checkerboard") else "{vdd}"
-        lines += [f"Vbl{column}  blsrc{column} 0  pwl(0 {{vdd}} 49n {{vdd}} 49.1n {new} 55n {new} 55.1n {{vdd}})",
-                  f"Rbl{column}  blsrc{column} bl{column}  200"]
-    lines += [
-        f"Xarray {bitlines} {' '.join(rows)} vdd vvss vss array",
-        "Xfoot  vvss act trim trim trim vdd vss footer",
-        "",
-        "* Asleep at the start, VVSS near its code-7 operating point",
-        ".ic v(vvss)={vdd-0.5}",
-    ]
-    for row in range(trim.ROWS):
-        for column in range(trim.COLUMNS):
-            bit = trim.stored(row, column, "checkerboard")
-            high, low = ("{vdd}", "{vdd-0.5}") if bit else ("{vdd-0.5}", "{vdd}")
-            cell = f"xarray.xc{row}_{column}"
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qx)={high} v({cell}.qb)={low}")
-    lines += [
-        "",
-        ".control",
-        "save v(vvss) i(Vdd)",
-        "tran 10p 80n",
-        "meas tran woken find v(vvss) at=40.05n",
-        "meas tran bump max v(vvss) from=49n to=70n",
-        "meas tran iawake avg i(Vdd) from=70n to=80n",
-        "let bump_mv = bump * 1000",
-        "let wake_mv = woken * 1000",
-        "let awake_ua = -iawake * 1e6",
-        "echo \"wake_mv = $&wake_mv\"",
-        "echo \"bump_mv = $&bump_mv\"",
-        "echo \"awake_ua = $&awake_ua\"",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -351,53 +280,46 @@ def switch_deck():
 # ------------------------------------------------------------------------------
 
 def config():
+    benches = "".join(
+        f'[[bench]]\nname    = "{bench_name(phase)}"\ncell    = ["bitcell", "footer"]\n'
+        f'command = "{COMMAND} chip {phase}"\nminutes = 60\n\n' for phase in PHASES)
     return (
-        'include = "signoff/madkeep.limits.toml"\n'
-        '[library]\ncells = ["bitcell", "footer"]\nschematic = "spice/{cell}.spice"\n'
-        + "".join(f'[[bench]]\nname = "{phase}"\ncell = ["bitcell", "footer"]\n'
-                  f'command = "{COMMAND} chip {phase}"\nminutes = 60\n' for phase in PHASES)
-        +         f'[[bench]]\nname = "switch"\ndeck = "{WORK}/switch.sp"\nminutes = 10\n'
-        '[spice]\ninit = ["set skywaterpdk"]\noptions = "klu"\n'
+        'include = "signoff/madkeep.limits.toml"\n\n'
+        '[library]\ncells     = ["bitcell", "footer"]\nschematic = "spice/{cell}.spice"\n\n'
+        f'[[cell]]\nname   = "bitcell"\nlayout = "{LAYOUT}"\n\n'
+        + benches
+        + '[spice]\ninit    = ["set skywaterpdk"]\noptions = "klu"\n'
     )
 
 
-def simulate(bench, corner, extra=()):
-    out = WORK / f"{bench}_{corner}"
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0",
-               *extra, "--out", str(out)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (WORK / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"signoff sim {bench} failed at {corner}, see {WORK}/{bench}_{corner}.log")
-    runs = list((out / "spec" / bench).iterdir())
-    if len(runs) != 1:
-        raise SystemExit(f"expected one run folder in {out}/spec/{bench}")
-    return runs[0]
+def command_of(phase, corner):
+    return (f"signoff sim {CONFIG} {bench_name(phase)} --corner {corner} --samples 0 "
+            f"--out {WORK}/{phase}_{corner}")
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+def simulate(phase, corner, needs=()):
+    for need in needs:
+        if need.exception():
+            raise SystemExit(f"{phase} at {corner} not run: {need.exception()}")
+    log = WORK / f"{phase}_{corner}.log"
+    result = subprocess.run(command_of(phase, corner).split(), capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or record_path(phase, corner) is None:
+        raise SystemExit(f"{phase} at {corner} failed, see {log}")
 
 
 def main():
+    if not Path(LAYOUT).is_file():
+        raise SystemExit(f"{LAYOUT} is missing: run `make layout` first")
     WORK.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(config())
-    (WORK / "switch.sp").write_text(switch_deck())
-    failures = []
+    failures, runs = [], {}
     with ThreadPoolExecutor(LANES) as pool:
-        switch = None
-        if not list((WORK / "switch_ff" / "spec" / "switch").glob("*/run.log")):
-            switch = pool.submit(simulate, "switch", "ff", ("--at", "vdd=1.98", "--at", "temp=70"))
         for phase in PHASES:
-            runs = [pool.submit(simulate, phase, corner) for corner in CORNERS]
-            failures += [str(run.exception()) for run in runs if run.exception()]
-        if switch and switch.exception():
-            failures.append(str(switch.exception()))
+            for corner in phase_corners(phase):
+                needs = [runs[(need, corner)] for need in NEEDS.get(phase, ())]
+                runs[(phase, corner)] = pool.submit(simulate, phase, corner, needs)
+        failures = [str(run.exception()) for run in runs.values() if run.exception()]
     collect()
     if failures:
         raise SystemExit("\n".join(failures))
@@ -405,23 +327,26 @@ def main():
 
 def collect():
     """Report and plot from the records that the runs left in build/vret."""
-    chips = {}
+    chips, body = {}, None
     for corner in CORNERS:
         for phase in PHASES:
-            path = record_path(phase, corner)
-            if path is None:
+            record = load(phase, corner)
+            if record is None:
                 continue
-            record = json.loads(path.read_text())
-            merged = chips.setdefault(corner, {"corner": corner, "points": {}})
-            merged["points"].update(record.pop("points"))
-            merged.update(record)
-    logs = sorted((WORK / "switch_ff" / "spec" / "switch").glob("*/run.log"))
-    bench = figures(logs[0].read_text()) if logs else {}
-    write_report(chips, bench)
+            if phase == "body":
+                body = record
+                continue
+            merged = chips.setdefault(corner, {"corner": corner, "points": {}, "phases": {}})
+            merged["points"].update(record["points"])
+            merged["phases"][phase] = record
+            if "code" in record:
+                merged["code"] = record["code"]
+    write_report(chips, body)
     plot(chips)
-    missing = [corner for corner in CORNERS if corner not in chips]
-    if missing or not bench:
-        raise SystemExit(f"incomplete run: no record for {', '.join(missing) or 'the switch bench'}")
+    missing = [f"{phase} at {corner}" for phase in PHASES for corner in phase_corners(phase)
+               if record_path(phase, corner) is None]
+    if missing:
+        raise SystemExit(f"incomplete run, no record of: {', '.join(missing)}")
 
 
 # ------------------------------------------------------------------------------
@@ -430,7 +355,7 @@ def collect():
 
 def point_pair(chip, temp, vdd, code):
     """Both patterns' points, or None where the condition was not run."""
-    condition = chip["points"].get(f"{temp}_{vdd}")
+    condition = (chip or {}).get("points", {}).get(f"{temp}_{vdd}")
     if condition is None:
         return None
     return [condition[f"{pattern}_{code}"] for pattern in trim.PATTERNS]
@@ -441,190 +366,373 @@ def vret(chip, temp, vdd, code):
     return None if pair is None else min(point["vret"] for point in pair)
 
 
+def balance_pa(point):
+    """Residual of the footer's own terminals, as the trim search takes it."""
+    return point["residual_pa"]
+
+
+def balanced(point):
+    return abs(balance_pa(point)) < trim.RESIDUAL_LIMIT * abs(point["footer_pa"])
+
+
 def millivolts(value):
     return "not run" if value is None else f"{1e3 * value:.0f}"
 
 
 def search_of(chip):
     """The trim result of a record, from its points at the trim condition."""
-    condition = chip["points"].get(f"{trim.TRIM_TEMP}_{trim.TRIM_VDD}")
+    condition = (chip or {}).get("points", {}).get(f"{trim.TRIM_TEMP}_{trim.TRIM_VDD}")
     if condition is None:
         return None
-    names = [field for field in trim.Point.__dataclass_fields__]
+    names = [name for name in trim.Point.__dataclass_fields__]
     points = {(value["pattern"], value["code"]): trim.Point(**{n: value[n] for n in names})
               for value in condition.values()}
     return trim.decide(points, strict=False)
 
 
-def write_report(chips, bench):
+def conditions_of(corner):
+    found = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
+    if corner == SLEEP_CURRENT[0]:
+        found.append(SLEEP_CURRENT[1:])
+    return sorted(found)
+
+
+def provenance(records):
+    """Commit line for a set of phase records."""
+    records = [record for record in records if record]
+    if not records:
+        return "not run"
+    commits = sorted({record["commit"] for record in records})
+    changed = sorted({name for record in records for name in record["changed"]})
+    text = ("commit " if len(commits) == 1 else "commits ") + " and ".join(commits)
+    return text + (f" with working-tree changes to {', '.join(changed)}" if changed else "")
+
+
+def source(chips, phases, body=None):
+    """Sentence naming where a table's figures come from."""
+    records = [chip["phases"].get(phase) for chip in chips.values() for phase in phases]
+    if body is not None:
+        records.append(body)
+        phases = [*phases, "body"]
+    names = ", ".join(f"`{bench_name(phase)}`" for phase in phases)
+    return (f"Schematic periphery with the extracted bitcell, bench {names} of "
+            f"`signoff sim {CONFIG}` started by `{COMMAND}`, {provenance(records)}.")
+
+
+def write_report(chips, body):
     codes = trim.CODES
+    everything = [record for chip in chips.values() for record in chip["phases"].values()]
     lines = [
         "# Sleep footer design run",
         "",
         f"Generated by `{COMMAND}` from the project root. Do not edit by hand.",
-        "Every figure comes from the schematic (spice/array.spice, spice/bitcell.spice and",
-        f"spice/footer.spice) with the corner chip's mismatch (seed {trim.CHIP_SEED}).",
-        "A condition or corner that the run did not reach is listed as not run.",
         "",
-        "## 1. Retained voltage against code",
+        "The sleep footer holds VVSS above VSS while the array sleeps. A bleed of four",
+        "diode-connected nfet_01v8_lvt devices feeds VVSS from VDD through legs enabled by the",
+        "complement of the 3-bit trim code, and a clamp of five diode-connected nfet_01v8_lvt",
+        "devices, binary-weighted by the code, carries it to VSS. The retained voltage VRET is",
+        "VDD - VVSS. Every figure below is an operating point or transient of the sleeping",
+        f"16 x 16 array and footer of the corner chip (mismatch seed {trim.CHIP_SEED}), simulated",
+        "from the schematic periphery (spice/array.spice, spice/footer.spice) with the bitcell",
+        f"extracted from its layout ({LAYOUT}), at {provenance(everything)}.",
+        "Every row line is in its hold state and every bitline at VDD.",
         "",
-        "VRET (V) is the lower of the checkerboard and its inverse at the DC operating point of",
-        "the sleeping array and footer, every row line in its hold state and every bitline at",
-        "VDD. Points in parentheses are unresolved (source currents sum to 1% of the footer",
-        "current or more). An asterisk marks a code at which a cell of the chip loses its bit.",
+        "## 1. Runs",
+        "",
+        "Each phase is one command bench at each corner, run by the command given. A phase",
+        "without a record is listed as not run.",
+        "",
+        "| Phase | Conditions (C, V) | Command | Corners with a record |",
+        "|---|---|---|---|",
+    ]
+    for phase in PHASES:
+        conditions = ", ".join(f"{t} C {v} V" for t, v in PHASES[phase]) or (
+            f"sleep entry at {SETTLE[0]} C {SETTLE[1]} V, "
+            + ("trimmed code" if phase == "settle_trim" else "code 0"))
+        if phase == "trim":
+            conditions += f"; at {SLEEP_CURRENT[0]} also {SLEEP_CURRENT[1]} C {SLEEP_CURRENT[2]} V"
+        if phase == "body":
+            conditions += ", body resistors off"
+        done = [corner for corner in phase_corners(phase) if record_path(phase, corner)]
+        absent = [corner for corner in phase_corners(phase) if corner not in done]
+        state = ", ".join(done) or "none"
+        if absent:
+            state += f" (not run: {', '.join(absent)})"
+        lines.append(f"| {phase} | {conditions} | `{command_of(phase, 'CORNER')}` | {state} |")
+
+    # Retained voltage
+    lines += [
+        "",
+        "## 2. Retained voltage against code",
+        "",
+        "VRET (V) is the lower of the checkerboard and its inverse at the operating point. An",
+        "asterisk marks a code at which a cell of the chip loses its bit in either pattern, and",
+        "parentheses mark a point whose footer residual (section 3) is 1% of the footer current",
+        "or more. " + source(chips, [p for p in PHASES if PHASES[p] and p != "body"]),
         "",
         "| Corner | Temp (C) | VDD (V) | " + " | ".join(f"Code {c}" for c in codes) + " |",
         "|---|---|---|" + "---|" * len(codes),
     ]
     for corner in CORNERS:
-        if corner not in chips:
-            lines.append(f"| {corner} | not run | | " + " | ".join("" for _ in codes) + " |")
-            continue
-        for key in sorted(chips[corner]["points"], key=lambda k: (float(k.split("_")[0]), float(k.split("_")[1]))):
-            temp, vdd = key.split("_")
+        for temp, vdd in conditions_of(corner):
+            pairs = [point_pair(chips.get(corner), temp, vdd, code) for code in codes]
+            if pairs[0] is None:
+                lines.append(f"| {corner} | {temp} | {vdd} | " + " | ".join("not run" for _ in codes) + " |")
+                continue
             cells = []
-            for code in codes:
-                pair = point_pair(chips[corner], temp, vdd, code)
+            for pair in pairs:
                 text = f"{min(p['vret'] for p in pair):.3f}"
                 if any(p["lost"] for p in pair):
                     text += "*"
-                if not all(p["resolved"] for p in pair):
+                if not all(balanced(p) for p in pair):
                     text = f"({text})"
                 cells.append(text)
             lines.append(f"| {corner} | {temp} | {vdd} | " + " | ".join(cells) + " |")
 
+    # Residual
+    all_points = [p for chip in chips.values() for condition in chip["points"].values()
+                  for p in condition.values()]
+    over_source = [p for p in all_points
+                   if abs(p["array_residual_pa"]) >= trim.RESIDUAL_LIMIT * abs(p["footer_pa"])]
+    over_balance = [p for p in all_points if not balanced(p)]
     lines += [
         "",
-        "## 2. Trim of the corner chip",
+        "## 3. Operating-point residual",
         "",
-        f"The search runs at {trim.TRIM_TEMP} C and {trim.TRIM_VDD} V from code 7 downwards and adds the",
-        f"guard table {list(trim.GUARD_CODES)} (codes, by lowest keeping code), sized for",
-        f"{trim.GUARD_MV} mV of VRET. Lost bits are counted over both patterns. The nominal",
-        "sleep SVNM is that of a nominal cell (no mismatch) at the trimmed code's VRET of each",
-        "condition (supply 1.62 V unless stated). The search here accepts unresolved points and",
-        "the product search does not.",
+        "The trim search (madkeep/trim.py) calls a point resolved when the currents at the",
+        "footer's own terminals (its own supply source, its ground source, the trim pins and",
+        "the meter on VVSS between array and footer) sum to less than 1% of the footer",
+        "current. The array's VDD source is kept out of that sum, because its current carries",
+        "a rounding error of a few picoamperes. VDD is the body terminal of about a thousand",
+        "PMOS devices, and every transistor model of the kit has a network of 50 ohm body",
+        "resistors (rbodymod = 1), so the VDD current is the small difference of terms of tens",
+        "of milliamperes, formed from node voltages near 1.6 V that a double resolves to about",
+        "2e-16 V. The array's own balance (VDD, VSS and the VVSS meter) shows that error. The",
+        "body phase below solves one cold point again with rbodymod set to 0. Scratch runs at",
+        "fs and 0 C, not kept in the project, left the error at 3.5 to 3.9 pA with gmin from",
+        "1e-21 to 1e-15 S and without the HSPICE compatibility mode. With 256 cells on a fixed",
+        "VVSS they left it unchanged with abstol down to 1e-20 A and reltol down to 1e-7, and",
+        "it grew with the number of cells on VDD. The footer alone left 0.01 pA.",
         "",
-        "| Corner | Lost at code 0 | Lowest keeping | Trim code | VRET (mV) | VRET 7 - lowest (mV) "
-        "| VRET 0 C (mV) | VRET 70 C (mV) | VRET 1.98 V, worst (mV) | SVNM 0 C (mV) "
-        "| SVNM 70 C (mV) | SVNM 0 C, 1.98 V (mV) | SVNM 70 C, 1.98 V (mV) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "The following table gives both checks over every point of the run (8 codes, 2",
+        "patterns, every condition). " + source(chips, [p for p in PHASES if PHASES[p] and p != "body"]),
+        "",
+        "| Corner | Points | Array balance, worst (pA) | Worst over footer (%) "
+        "| Points at 1% or more, array balance | Footer residual, worst (%) "
+        "| Points at 1% or more, footer residual |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        points = [p for condition in chips.get(corner, {}).get("points", {}).values()
+                  for p in condition.values()]
+        if not points:
+            lines.append(f"| {corner} | not run | | | | | |")
+            continue
+        worst = max(points, key=lambda p: abs(p["array_residual_pa"]))
+        share = max(abs(p["array_residual_pa"]) / abs(p["footer_pa"]) for p in points)
+        over = sum(abs(p["array_residual_pa"]) >= trim.RESIDUAL_LIMIT * abs(p["footer_pa"])
+                   for p in points)
+        worst_balance = max(abs(balance_pa(p)) / abs(p["footer_pa"]) for p in points)
+        lines.append(
+            f"| {corner} | {len(points)} | {worst['array_residual_pa']:.2f} | {100 * share:.2f} | "
+            f"{over} | {100 * worst_balance:.3f} | {sum(not balanced(p) for p in points)} |")
+    lines += [
+        "",
+        f"Over the run, {len(over_source)} of {len(all_points)} points reach 1% of the footer "
+        f"current by the array balance and {len(over_balance)} by the footer residual.",
+        "",
+    ]
+    lines += body_section(chips, body)
+
+    # Trim
+    lines += [
+        "## 4. Trim of the corner chip",
+        "",
+        f"The search (trim.decide) runs at {trim.TRIM_TEMP} C and {trim.TRIM_VDD} V from code 7",
+        "downwards, stops at the first code that loses a bit in either pattern, and adds the",
+        f"guard table {list(trim.GUARD_CODES)} (codes, indexed by the lowest keeping code),",
+        f"sized for {trim.GUARD_MV} mV of VRET. The guard check is VRET at code 7 less VRET at",
+        f"the lowest keeping code, against {trim.GUARD_MV} mV, and the lift of the trimmed code",
+        "over the lowest keeping code is given beside it. The columns of lost bits count",
+        "the cells lost at the trimmed code over both patterns at each condition. The search here",
+        "accepts unresolved points. " + source(chips, [p for p in PHASES if PHASES[p] and p != "body"]),
+        "",
+        "| Corner | Lowest keeping | Trim code | VRET trimmed (mV) | VRET trimmed - lowest (mV) "
+        "| VRET 7 - lowest (mV) | Guard | Lost, 0 C 1.62 V | Lost, 70 C 1.62 V | Lost, 0 C 1.98 V | Lost, 27 C 1.98 V "
+        "| Lost, 70 C 1.98 V |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         chip = chips.get(corner)
-        result = search_of(chip) if chip else None
+        result = search_of(chip)
         if result is None:
-            lines.append(f"| {corner} | not run | | | | | | | | | | | |")
+            lines.append(f"| {corner} | not run | | | | | | | | | | |")
             continue
         code, lowest = result.code, result.lowest
-        lost0 = sum(len(p.lost) for (pattern, c), p in result.points.items() if c == 0)
-        span = (f"{1e3 * (vret(chip, 27, 1.62, 7) - vret(chip, 27, 1.62, lowest)):.0f}"
-                if lowest <= 7 else "none keeps")
-        high = [vret(chip, t, 1.98, code) for t in (0, 70)]
-        high = None if None in high else min(high)
-        svnm = chip.get("svnm") or {}
+        if lowest <= 7:
+            span = vret(chip, 27, 1.62, 7) - vret(chip, 27, 1.62, lowest)
+            span_text = f"{1e3 * span:.0f}"
+            guard = "met" if 1e3 * span >= trim.GUARD_MV else "not met"
+            lift = f"{1e3 * (vret(chip, 27, 1.62, code) - vret(chip, 27, 1.62, lowest)):.0f}"
+        else:
+            span_text, guard, lift = "no code keeps", "not met", "no code keeps"
+        kept = []
+        for temp, vdd in ((0, 1.62), (70, 1.62), (0, 1.98), (27, 1.98), (70, 1.98)):
+            pair = point_pair(chip, temp, vdd, code)
+            kept.append("not run" if pair is None else str(sum(len(p["lost"]) for p in pair)))
+        lines.append(f"| {corner} | {lowest} | {code} | {millivolts(vret(chip, 27, 1.62, code))} | "
+                     f"{lift} | {span_text} | {guard} | " + " | ".join(kept) + " |")
 
-        def worst(names):
-            if any(name not in svnm for name in names):
-                return "not run"
-            values = [svnm[name] for name in names]
-            return "no three crossings" if None in values else f"{min(values):.0f}"
-
-        lines.append(
-            f"| {corner} | {lost0} | {lowest} | {code} | {millivolts(vret(chip, 27, 1.62, code))} | "
-            f"{span} | {millivolts(vret(chip, 0, 1.62, code))} | {millivolts(vret(chip, 70, 1.62, code))} | "
-            f"{millivolts(high)} | {worst(['0_1.62'])} | {worst(['70_1.62'])} | {worst(['0_1.98'])} | "
-            f"{worst(['70_1.98'])} |")
-
+    # Code 0
     lines += [
         "",
-        "## 3. Bleed against array current at 70 C",
+        "## 5. Code 0 and the worst bit",
         "",
-        "The ratio is the bleed's current into VVSS over the magnitude of the array's, lowest",
-        "over the codes at which every cell keeps its bit in both patterns (a lost cell can sit",
-        "near its metastable point and draw microamperes). Currents are in pA at the code of",
-        "the lowest ratio. A negative array current flows out of VVSS into the array.",
+        f"At {trim.TRIM_TEMP} C and {trim.TRIM_VDD} V, the table gives the bits that code 0 loses",
+        "over both patterns and, where a code loses a bit, the worst bit's retention edge. The",
+        "edge lies between VRET at the highest losing code and VRET at the code above it, the",
+        "lower of both patterns at each. Cells are given as (row, column, pattern).",
+        source(chips, ["trim"]),
         "",
-        "| Corner | VDD (V) | Code | Bleed (pA) | Array (pA) | Ratio |",
-        "|---|---|---|---|---|---|",
-    ]
-    for corner in CORNERS:
-        for vdd in SUPPLIES:
-            pairs = [] if corner not in chips else [
-                pair for code in codes for pair in [point_pair(chips[corner], 70, vdd, code)]
-                if pair is not None]
-            if not pairs:
-                lines.append(f"| {corner} | {vdd} | not run | | | |")
-                continue
-            pairs = [p for pair in pairs if not any(q["lost"] for q in pair) for p in pair]
-            if not pairs:
-                lines.append(f"| {corner} | {vdd} | no code keeps | | | |")
-                continue
-            worst = min(pairs, key=lambda p: p["bleed_pa"] / max(abs(p["array_pa"]), 1e-6))
-            ratio = worst["bleed_pa"] / max(abs(worst["array_pa"]), 1e-6)
-            lines.append(f"| {corner} | {vdd} | {worst['code']} | {worst['bleed_pa']:.0f} | "
-                         f"{worst['array_pa']:.1f} | {ratio:.1f} |")
-
-    lines += [
-        "",
-        "## 4. Settling and transient check",
-        "",
-        "A transient of the sleeping array and footer starts at sleep entry with VVSS at ground",
-        f"and runs {SETTLE_MS} ms. The settling time is the last time VVSS lies more than",
-        f"{SETTLE_MV} mV from its operating point of section 1 at the same condition and code.",
-        f"The cold run is at {SETTLE_TEMP} C, 1.62 V and code 0, the",
-        "slowest code. The check run is at 27 C, 1.62 V and the trimmed code, and its final VVSS",
-        "is set against the checkerboard's operating point of section 1.",
-        "",
-        "| Corner | Settling, cold, code 0 (ms) | Settling, trimmed (ms) | VVSS transient (V) | VVSS operating point (V) |",
+        "| Corner | Lost at code 0 | Highest losing code | Worst bits | Retention edge (mV) |",
         "|---|---|---|---|---|",
     ]
     for corner in CORNERS:
-        chip = chips.get(corner, {})
-        result = search_of(chip) if chip else None
+        chip = chips.get(corner)
+        if point_pair(chip, 27, 1.62, 0) is None:
+            lines.append(f"| {corner} | not run | | | |")
+            continue
+        lost0 = sum(len(p["lost"]) for p in point_pair(chip, 27, 1.62, 0))
+        losing = [code for code in codes
+                  if any(p["lost"] for p in point_pair(chip, 27, 1.62, code))]
+        if not losing:
+            lines.append(f"| {corner} | 0 | none | none | below {millivolts(vret(chip, 27, 1.62, 0))}, "
+                         "not reached by the codes |")
+            continue
+        top = max(losing)
+        worst = [f"({r}, {c}, {p['pattern']})" for p in point_pair(chip, 27, 1.62, top)
+                 for r, c in p["lost"]]
+        shown = ", ".join(worst[:4]) + (f" and {len(worst) - 4} more" if len(worst) > 4 else "")
+        above = ("above code 7" if top == 7 else
+                 f"{millivolts(vret(chip, 27, 1.62, top))} to {millivolts(vret(chip, 27, 1.62, top + 1))}")
+        lines.append(f"| {corner} | {lost0} | {top} | {shown} | {above} |")
 
-        def shown(name, digits):
-            if name not in chip:
-                return "not run"
-            value = chip[name]
-            return f"over {SETTLE_MS}" if value is None else f"{value:.{digits}f}"
+    # Bleed against array
+    lines += [
+        "",
+        "## 6. Bleed against array current at 70 C",
+        "",
+        "The ratio is the bleed's current into VVSS over the magnitude of the array's, lowest",
+        "over the codes at which every cell keeps its bit in both patterns (a lost cell can sit",
+        "near its metastable point and draw far more). Currents are in pA at the code of the",
+        "lowest ratio, and a negative array current flows out of VVSS into the array. The target",
+        f"is a ratio of at least {BLEED_RATIO}. " + source(chips, ["hot", "hot_high"]),
+        "",
+        "| Corner | VDD (V) | Code | Bleed (pA) | Array (pA) | Ratio | Target |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        for vdd in SUPPLIES:
+            pairs = [point_pair(chips.get(corner), 70, vdd, code) for code in codes]
+            if pairs[0] is None:
+                lines.append(f"| {corner} | {vdd} | not run | | | | |")
+                continue
+            kept = [p for pair in pairs if not any(q["lost"] for q in pair) for p in pair]
+            if not kept:
+                lines.append(f"| {corner} | {vdd} | no code keeps | | | | |")
+                continue
+            worst = min(kept, key=lambda p: p["bleed_pa"] / max(abs(p["array_pa"]), 1e-6))
+            ratio = worst["bleed_pa"] / max(abs(worst["array_pa"]), 1e-6)
+            lines.append(f"| {corner} | {vdd} | {worst['code']} | {worst['bleed_pa']:.0f} | "
+                         f"{worst['array_pa']:.2f} | {ratio:.0f} | "
+                         f"{'met' if ratio >= BLEED_RATIO else 'not met'} |")
 
-        operating = "not run"
-        if result is not None:
-            operating = f"{1.62 - result.points[('checkerboard', result.code)].vret:.4f}"
-        lines.append(f"| {corner} | {shown('settle_ms', 2)} | {shown('settle_trim_ms', 2)} | "
-                     f"{shown('transient_vvss', 4)} | {operating} |")
+    # Sleep entry
+    lines += [
+        "",
+        "## 7. Sleep entry",
+        "",
+        "A transient of the sleeping array and footer starts at sleep entry (act low, VVSS at",
+        f"ground, checkerboard stored) and runs {SETTLE_MS} ms at {SETTLE[0]} C and {SETTLE[1]} V,",
+        "with gmin at 1e-18 S, abstol at 1e-16 A and Gear steps. The settling time is the last",
+        f"time VVSS lies more than {SETTLE_MV} mV from the checkerboard's operating point at the",
+        f"same condition and code (section 2), against a target of {SETTLE_LIMIT_MS} ms. The gap is",
+        "the final VVSS of the transient less the operating point.",
+        source(chips, ["settle_trim", "settle_zero"]),
+        "",
+        "| Corner | Code | Settling (ms) | Target | VVSS final (V) | VVSS operating point (V) | Gap (mV) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        for phase in ("settle_trim", "settle_zero"):
+            record = chips.get(corner, {}).get("phases", {}).get(phase)
+            settle = (record or {}).get("settle")
+            if settle is None:
+                which = "trimmed" if phase == "settle_trim" else "0"
+                lines.append(f"| {corner} | {which} | not run | | | | |")
+                continue
+            if settle["ms"] is None:
+                time, verdict = f"over {SETTLE_MS}", "not met"
+            else:
+                time = f"{settle['ms']:.2f}"
+                verdict = "met" if settle["ms"] <= SETTLE_LIMIT_MS else "not met"
+            gap = 1e3 * (settle["final_vvss"] - settle["operating_vvss"])
+            lines.append(f"| {corner} | {settle['code']} | {time} | {verdict} | "
+                         f"{settle['final_vvss']:.4f} | {settle['operating_vvss']:.4f} | {gap:.1f} |")
 
-    lines += ["", "## 5. Sleep current and switch", ""]
-    tt = chips.get("tt")
+    # Sleep current
+    lines += ["", "## 8. Sleep current", ""]
     temp, vdd = SLEEP_CURRENT[1:]
-    result = search_of(tt) if tt else None
+    tt = chips.get(SLEEP_CURRENT[0])
+    result = search_of(tt)
     pair = point_pair(tt, temp, vdd, result.code) if result else None
     if pair:
-        sleep = max(p["supply_pa"] for p in pair) / 1e3
+        metered = max(p["supply_pa"] for p in pair) / 1e3
+        total = metered + PERIPHERY_NA
         lines += [
-            f"The supply current of the sleeping array and footer at tt, {temp} C, {vdd} V and the",
-            f"trimmed code {result.code} is {sleep:.3f} nA, or {sleep + PERIPHERY_NA:.2f} nA with the",
-            f"periphery's {PERIPHERY_NA} nA from the first build.",
+            "The table gives the supply current of the sleeping array and footer at",
+            f"{SLEEP_CURRENT[0]}, {temp} C, {vdd} V and the trimmed code {result.code}, the higher of both",
+            "patterns, taken from the footer's own supply source and the array's VSS and VVSS",
+            "currents (section 3). The periphery's figure is not from this run: it is the periphery's",
+            f"sleep current stated from the first build. The stretch goal is {STRETCH_NA} nA.",
+            source(chips, ["trim"]),
+            "",
+            "| Item | Current (nA) |",
+            "|---|---|",
+            f"| Array and footer | {metered:.3f} |",
+            f"| Periphery, stated | {PERIPHERY_NA} |",
+            f"| Total | {total:.2f} ({'meets' if total <= STRETCH_NA else 'misses'} the stretch goal) |",
             "",
         ]
     else:
-        lines += ["The sleep current was not run.", ""]
-    lines += [
-        "The switch bench starts asleep with VVSS 0.5 V below VDD, wakes at 20 ns, and writes",
-        "row 0 with the inverse of the checkerboard at 50 ns, at ff, 70 C, 1.98 V. Row lines and",
-        "bitlines come through 200 ohm with 100 ps edges, and every other row holds. The flip",
-        "current of the 16 cells is that of the cells themselves. Its figures follow.",
-        "",
-        "| Figure | Value |",
-        "|---|---|",
-    ]
-    for name, label in (("bump_mv", "VVSS peak during the row write (mV)"),
-                        ("wake_mv", "VVSS 20 ns after act rises (mV)"),
-                        ("awake_ua", "Supply current awake, bleed off (uA)")):
-        value = bench.get(name)
-        lines.append(f"| {label} | {'not run' if value is None else f'{value:.3f}'} |")
-    lines.append("")
+        lines += [f"The sleep current at {SLEEP_CURRENT[0]}, {temp} C, {vdd} V was not run.", ""]
     REPORT.write_text("\n".join(lines))
+
+
+def body_section(chips, body):
+    """Rows of the body-resistor check, the cold point of one corner solved twice."""
+    lines = [
+        f"The body phase solves the cold point of {BODY_CORNER} ({PHASES['body'][0][0]} C, "
+        f"{PHASES['body'][0][1]} V) again with",
+        "a copy of the kit's transistor models in which rbodymod is 0, everything else equal.",
+        "The table gives the checkerboard at each code, with the kit's models first.",
+        source({BODY_CORNER: chips.get(BODY_CORNER, {"phases": {}})}, ["cold"], body),
+        "",
+        "| Code | VRET, kit (V) | VRET, no body resistors (V) | Array balance, kit (pA) "
+        "| Array balance, no body resistors (pA) | Footer (pA) |",
+        "|---|---|---|---|---|---|",
+    ]
+    temp, vdd = PHASES["body"][0]
+    kit = (chips.get(BODY_CORNER) or {}).get("points", {}).get(f"{temp}_{vdd}")
+    bare = (body or {}).get("points", {}).get(f"{temp}_{vdd}")
+    if not kit or not bare:
+        return lines[:4] + ["", "The body phase was not run.", ""]
+    for code in trim.CODES:
+        a, b = kit[f"checkerboard_{code}"], bare[f"checkerboard_{code}"]
+        lines.append(f"| {code} | {a['vret']:.4f} | {b['vret']:.4f} | "
+                     f"{a['array_residual_pa']:.3f} | {b['array_residual_pa']:.3f} | "
+                     f"{a['footer_pa']:.1f} |")
+    return lines + [""]
 
 
 def plot(chips):
@@ -632,19 +740,31 @@ def plot(chips):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=120)
-    for corner, chip in chips.items():
-        if vret(chip, 27, 1.62, 0) is not None:
-            axes.plot(trim.CODES, [1e3 * vret(chip, 27, 1.62, code) for code in trim.CODES],
-                      marker="o", label=corner)
-    axes.set_xlabel("Trim code")
-    axes.set_ylabel("VRET (mV)")
-    axes.set_title("VRET against code, 27 C, 1.62 V (schematic)", fontsize=9)
+    figure, axes = pyplot.subplots(figsize=(4, 3), dpi=110)
+    for corner in CORNERS:
+        chip = chips.get(corner)
+        if point_pair(chip, 27, 1.62, 0) is None:
+            continue
+        values = [1e3 * vret(chip, 27, 1.62, code) for code in trim.CODES]
+        line, = axes.plot(trim.CODES, values, marker="o", markersize=3, linewidth=1, label=corner)
+        lost = [code for code in trim.CODES
+                if any(p["lost"] for p in point_pair(chip, 27, 1.62, code))]
+        axes.plot(lost, [values[code] for code in lost], linestyle="none", marker="x",
+                  markersize=6, color=line.get_color())
+    axes.set_xlabel("Trim code", fontsize=8)
+    axes.set_ylabel("VRET (mV)", fontsize=8)
+    axes.set_title("VRET against code, 27 C, 1.62 V (x: a bit lost)", fontsize=8)
+    axes.tick_params(labelsize=7)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, COMMAND, fontsize=6)
-    figure.tight_layout()
+    axes.legend(fontsize=7)
+    records = [chip["phases"].get("trim") for chip in chips.values()]
+    commits = sorted({record["commit"] + (" with working-tree changes" if record["changed"] else "")
+                      for record in records if record}) or ["not run"]
+    figure.text(0.01, 0.01, "Schematic periphery, extracted bitcell\n"
+                f"{COMMAND}, commit {', '.join(commits)}", fontsize=5)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(PLOT)
+    pyplot.close(figure)
 
 
 if __name__ == "__main__":
