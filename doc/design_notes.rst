@@ -69,7 +69,7 @@ false. The macro and sleep testbenches pin VVSS with a 1 ohm probe, where every 
 point converges, and find the zero of the probe current by Newton steps on its voltage with
 the slope from a 1 Hz AC point. The footer design run still uses unpinned operating points of
 the array and footer; the sum of its source currents, about 5 pA against footer currents of
-0.2 to 30 pA, marks most of its points as unresolved.
+0.2 to 30 pA, marks most of its points as unresolved. Note 24 gives the cause of that sum.
 
 9. Metastable registers in a sleeping operating point
 =====================================================
@@ -195,5 +195,72 @@ ff at 0 C and 1.98 V, where the second word after each wake read its 1s as 0 (16
 saved waveforms show column 0 with its bitline at 1.94 V against a vref of 1.57 V while the
 StrongARM's reference side fell, in steps of 0.23 ns across the rise of sense enable. The
 read-path testbench, held to 50 ps steps, reads correctly at the same corner in 40 mismatch
-samples. The macro testbench needs its step bounded around sense enable, which it cannot yet
-afford in CI, and the function row stays open until it has it.
+samples. Note 22 gives the cause and the fix.
+
+21. Default gmin in the macro testbench
+=======================================
+
+Row sleep_settled missed its 10 mV at 13 of 20 points, 252 mV at fs, 0 C, 1.62 V. The macro
+testbench ran with ngspice's default gmin of 1 pS across every junction, while the trim search
+and the sleep testbenches lower it to 1e-18 S (note 5). At 0 C the footer carries only 100 to
+150 pA, and the junctions of the sleeping array drew about 600 pA out of VVSS through gmin.
+With the footer of note 17 at fs, 0 C, code 2, the array and footer alone settled at 0.916 V
+with the default gmin and at 1.168 V with 1e-18 S, the 252 mV of the row. The macro testbench
+now sets gmin to 1e-18 S, and at that point VVSS at wake lies 1.6 mV below its operating point.
+
+22. Device bypass and the StrongARM decision at ff, cold
+========================================================
+
+The 16 bits of note 20 are read correctly at ff, 0 C, 1.98 V, code 3, both with a time point
+forced every 50 ps around sense enable and with device bypass off and no forced points; the
+second took 712 s of analysis against 981 s for the first, with other runs sharing the
+machine. With bypass, a device keeps its last evaluation while its terminal voltages move
+less than the tolerance, so inside a Gear step the StrongARM's devices could lag the
+sense-enable edge. The macro testbench runs with bypass off.
+
+23. A code window that reaches below the retention edge at fs
+=============================================================
+
+The footer of note 17 put code 0 near 0.30 V, and code 0 kept every bit of the chip at tt, ss
+and fs. Sweeps of a forced VVSS on the corner chip's array at 27 C and 1.62 V (20 mV steps,
+both patterns, scratch runs not kept in the project) put the worst bit's retention edge at
+0.12 to 0.14 V at fs, 0.20 to 0.22 V at ss, 0.24 to 0.26 V at tt, 0.30 to 0.32 V at ff and
+0.44 to 0.46 V at sf. The window must reach from below 0.12 V to above 0.46 V plus the 80 mV
+guard, which needs a wider ratio of clamp to bleed at code 0 than binary legs on a full base
+leg give. The clamp now has six diodes a leg and a base of a quarter unit, and the bleed a base
+of half a unit, so code 0 lies at 64 to 96 mV at 27 C and code 7 at 0.68 to 0.69 V.
+
+That footer first settled slowly when cold, 16 mV short of its operating point 10 ms after
+sleep entry at fs, 0 C, code 3, with the array. Its disabled clamp legs, enabled at their feet,
+charged their six inner nodes from VVSS through their own diodes for tens of milliseconds:
+without the disabled 4x leg, the footer alone came within 0.25 mV of its operating point in
+10 ms instead of 5 mV. Each trim leg is now enabled at its top by a PMOS on an inverted trim
+bit. An lvt enable, whose gate sits only VRET above VVSS when the leg is off, leaked enough to
+lift code 0 at fs from 61 to 217 mV (footer alone, 27 C). The enables are pfet_01v8 devices of
+2/0.15 um, with which code 0 at fs lies at 97 mV.
+Both stacks moved to the minimum length, which in this kit carries as much subthreshold current
+per width as 0.5 um on a third of the gate capacitance. The footer grew from 44 to 54 devices.
+
+24. Rounding in the VDD current of the sleeping array
+=====================================================
+
+The source currents of the sleeping array and footer summed to 3.5 to 9 pA instead of zero,
+above 1% of the footer current at the weak codes, so the trim search called those points
+unresolved. The error sits in the current of the array's VDD source. VDD is the body terminal
+of about a thousand PMOS devices, every transistor model of the kit carries a network of 50 ohm
+body resistors (rbodymod = 1), and the VDD current is the small difference of terms of tens of
+milliamperes. With rbodymod set to 0 in a copy of the models, the sum fell below 0.02 pA with
+VRET unchanged to four digits (runs/vret). The footer now has its own supply source in the trim
+search, a point is judged by the residual of the footer's own terminals, and the supply current
+is taken from the array's VSS and VVSS currents and the footer's source.
+
+
+25. The corner chip's seed
+==========================
+
+The trim search wrote its own seed option after the header, but ngspice keeps the first seed
+option of a deck, so the chip took the header's seed. Every corner run has seed 1 in its
+header, and every figure of the trim search so far belongs to that draw. In a mismatch run the
+header carries the sample's seed, and two samples of the retention testbench at tt solved
+different chips (VVSS 1.195 V and 1.201 V at code 4). The search now includes a copy of the
+header without its seed, and the chip's seed is 1, the draw of every earlier figure.

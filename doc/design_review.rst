@@ -21,11 +21,11 @@ it. A row that is not built yet is listed in signoff/pending.
    * - R1
      - A wide short footer switch leaks as much as the array in sleep and pins VVSS at every code.
      - high
-     - Two stacked 1/1 um NMOS units, sized for wake recovery. In the footer design run their
-       off-current is about 6% of the base leg at code 0 (typical corner, 27 C), at an operating
-       point that is not yet resolved to femtoamperes.
-     - runs/vret (switch and base-leg current per code and corner); rows weakest_code and
-       function (pending).
+     - Superseded by the bleed footer (B1): the switch, nfet_01v8 of 20/0.5 um, is sized for
+       the write bump and the wake, and its off-current is part of the clamp side of a footer
+       that carries tens of picoamperes to nanoamperes.
+     - runs/vret (VRET per code with the switch in place, every corner); rows write_bump,
+       wake_vvss and function.
    * - R2
      - A clamp of NMOS balancing PMOS leakage moves the other way at the skew corners, and heat
        moves VVSS by more than the trim range.
@@ -137,26 +137,26 @@ corners. The table gives each finding, its fix and what covers it.
      - VVSS balanced the array's femtoampere leakage, mostly hvt PMOS, against an NMOS clamp, so
        at code 7 ff at 70 C kept 185 mV and lost 248 of 512 bits, and fs kept every bit at code 0.
      - high
-     - A bleed of diode-connected nfet_01v8 from VDD into VVSS, enabled only in sleep and
-       weighted by the complement of the code, against the binary-weighted clamp, so VVSS
-       follows a ratio of like stacks.
+     - A bleed of diode-connected nfet_01v8_lvt from VDD into VVSS, enabled only in sleep and
+       weighted by the complement of the code, against the binary-weighted clamp of the same
+       device, so VVSS follows a ratio of like stacks (design notes 17 and 23).
      - runs/vret (five corners, 0, 27 and 70 C, both supplies, eight codes); rows function and
-       retention_svnm.
+       sleep_settled; retention_svnm (pending).
    * - B2
      - The same node settled in 100 s, moved 35 mV with the stored data at fs, and rested on
        leakage that the kit's models lack.
      - high
      - As B1: the bleed carries nanoamperes, at least ten times the array's current into VVSS.
-     - runs/vret and runs/vret/footer.md; rows sleep_settled and sleep_data_spread. At 0 C VVSS
-       still lies 78 to 219 mV below its operating point after the macro testbench's 20 ms
-       sleep, so sleep_settled is unmet and listed in signoff/pending.
+     - runs/vret (settling transients at 0 C) and runs/vret/footer.md; rows sleep_settled and
+       sleep_data_spread. The cold misses of sleep_settled in the first run of the bleed
+       footer came from the macro testbench's default gmin (design note 21).
    * - B3
      - Whole words read every 1 as 0 after a sleep at fs, ss and tt at 1.98 V, far above any
        retention edge.
      - high
      - The testbench, not the macro: a StrongARM regenerated the wrong way inside one time step
-       that spanned sense enable (design note 14). The macro testbench uses Gear steps, the
-       access and read-path testbenches a 50 ps step. The clock range (period at least 10 ns)
+       that spanned sense enable (design note 14). The macro testbench uses Gear steps with
+       device bypass off (design note 22), the access and read-path testbenches a 50 ps step. The clock range (period at least 10 ns)
        and the wake time (first edge at least 20 ns after sleep falls) are held by the macro
        and access testbenches.
      - Row function at every corner, with errors printed by pattern and word; the macro
@@ -211,12 +211,14 @@ The footer of the bleed was reviewed by hand arithmetic before it was built.
      - A bleed left on while awake carries milliamperes through the stack.
      - high
      - An hvt PMOS in series with the bleed, gated by act, so it conducts only in sleep.
-     - runs/vret (supply current awake); rows function.
+     - Rows wake_vvss and write_bump, which a bleed left on while awake would lift.
    * - C2
      - One bleed diode gives a window of about 65 mV.
      - high
-     - Stacked bleed diodes in an isolated p-well on VVSS and bleed legs weighted by the
-       complement of the code, so the clamp-to-bleed ratio runs from 1/8 to 8.
+     - Four stacked bleed diodes in an isolated p-well on VVSS against six clamp diodes, bleed
+       legs weighted by the complement of the code, and bases of half a unit (bleed) and a
+       quarter unit (clamp), so code 0 lies below the worst bit's retention edge at fs and
+       code 7 above the edge at sf plus the guard (design note 23).
      - runs/vret (VRET against code at every corner); rows function and, later, weakest_code.
    * - C3
      - A guard stated in codes cannot be met where binary steps are a few millivolts.
@@ -228,4 +230,4 @@ The footer of the bleed was reviewed by hand arithmetic before it was built.
      - high
      - The bleed is sized against the array at every corner at 70 C and both supplies, with lvt
        stacks for the current that settling needs when cold.
-     - runs/vret (bleed against array current, first cut); row sleep_settled (unmet at 0 C).
+     - runs/vret (bleed against array current at 70 C, both supplies); row sleep_settled.

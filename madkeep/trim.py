@@ -36,7 +36,10 @@ COLUMNS = 16
 CODES = tuple(range(8))
 PATTERNS = ("checkerboard", "inverse")
 
-CHIP_SEED = 7
+# Chip seed
+# ngspice keeps the first seed option of a deck, so the header's own seed,
+# which is the sample's in a mismatch run, is taken out of the chip's copy.
+CHIP_SEED = 1
 TRIM_TEMP = 27
 TRIM_VDD = 1.62
 
@@ -487,8 +490,8 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     for old in workdir.glob(f"{name}_*_*.dat"):
         old.unlink()
     path = workdir / f"{name}.sp"
-    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), conditions, codes,
-                         name, mismatch, stop))
+    chip = chip_header(header, workdir / f"{name}_header.spice")
+    path.write_text(deck(chip, Path(netlist).resolve(), conditions, codes, name, mismatch, stop))
     try:
         run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                              cwd=workdir)
@@ -513,6 +516,20 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     if keyed:
         return points
     return {(pattern, code): value for (_, _, pattern, code), value in points.items()}
+
+
+def chip_header(header, path):
+    """A copy of the header without its seed, so that the deck's CHIP_SEED holds."""
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".option", ".options"):
+            kept = [word for word in words[1:] if not word.lower().startswith("seed")]
+            if len(kept) < len(words) - 1:
+                line = " ".join([words[0]] + kept) if kept else "*"
+        lines.append(line)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path).resolve()
 
 
 def search(header=None, netlist=None, workdir=None, mismatch=True):

@@ -278,3 +278,17 @@ def test_footer_nodesets_spread_over_each_stack():
 def test_missing_header_fails(tmp_path):
     with pytest.raises(TrimError, match="not found"):
         trim.solve(tmp_path / "header.spice", tmp_path / "cells.spice", workdir=tmp_path)
+
+
+# Chip header
+
+def test_chip_header_drops_only_the_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=1\n.option seed=12 klu\n.options seed=3\n.temp 27\n")
+    copy = trim.chip_header(header, tmp_path / "chip.spice").read_text().splitlines()
+    assert copy == ["* tt", ".param MC_MM_SWITCH=1", ".option klu", "*", ".temp 27"]
+
+
+def test_chip_header_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim.chip_header(tmp_path / "none.spice", tmp_path / "chip.spice")

@@ -16,7 +16,7 @@ DECK = """madkeep retention: sleep N-curves of one cell at {temp} C, VRET {vret:
 .temp {temp}
 
 * Femtoampere junctions at a raised VVSS would be swamped by the default gmin
-.options gmin=1e-18
+.options gmin=1e-18 abstol=1e-18
 
 * Sleep state: bitline held at VDD, every row line in hold
 Vdd     vdd   0  {{vdd}}
@@ -30,27 +30,22 @@ Vras    ras   0  0
 
 Xcell bl wl wlb was wasb ras vdd vvss 0 bitcell
 
-* Forcing sources, switched by their series resistors, so that both curves
-* belong to the one sampled cell
-Vq   fq    0  0
-Vqb  fqb   0  0
-Rq   fq    xcell.q   1m
-Rqb  fqb   xcell.qb  1e15
+* Forcing source on one storage node through 1 kOhm, which drops under a
+* nanovolt at these currents. One deck a side: a second source switched off by
+* a large resistor would leak femtoamperes, and a milliohm switch leaves the
+* current to rounding.
+V{side}  force  0  0
+R{side}  force  xcell.{side}  1k
 
 .control
-save i(Vq) i(Vqb)
+save i(V{side})
 set wr_singlescale
 set wr_vecnames
 let top = @vdd[dc]
 let low = top - {vret:.6f}
-dc Vq $&low $&top {step}
-let iin = -i(Vq)
-wrdata ncurve_q.dat iin
-alter Rq 1e15
-alter Rqb 1m
-dc Vqb $&low $&top {step}
-let iin = -i(Vqb)
-wrdata ncurve_qb.dat iin
+dc V{side} $&low $&top {step}
+let iin = -i(V{side})
+wrdata ncurve_{side}.dat iin
 .endc
 .end
 """
@@ -83,8 +78,9 @@ def main():
                             workdir=directory, name=f"vret_{temp}c")
         vret = min(points[(pattern, chip.code)].vret for pattern in trim.PATTERNS)
         folder = directory / f"ncurve_{temp}c"
-        text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m")
-        bench.run(bench.render(text, header, netlist), folder, "ncurve")
+        for side in ncurve.SIDES:
+            text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side)
+            bench.run(bench.render(text, header, netlist), folder, f"ncurve_{side}")
         results[temp] = sleep_svnm(folder)
         print(f"vret_{temp}c_mv = {1e3 * vret:.1f}")
         print(f"svnm_{temp}c_mv = {results[temp]:.1f}")
