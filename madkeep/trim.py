@@ -59,6 +59,13 @@ RESIDUAL_LIMIT = 0.01
 # guessed below VVSS still lands on its stored state, while one guessed above
 # the metastable point of a skewed cell lands on the other state.
 BLEED_DEVICE = "@m.xfoot.xme.msky130_fd_pr__pfet_01v8_hvt[id]"
+
+# Fallback
+# When Newton, gmin and source stepping all fail, ngspice takes the operating
+# point from a transient and says so; such a point is no DC solution. Each op
+# is followed by a marker line, so the log shows which point fell back.
+SOLVED = "solved point"
+FALLBACK = "Transient op started"
 VRET_GUESS = 0.75
 
 
@@ -79,10 +86,12 @@ class Point:
     residual_pa: float
     array_residual_pa: float = 0.0
     lost: list = field(default_factory=list)
+    fallback: bool = False
 
     @property
     def resolved(self):
-        return abs(self.residual_pa) < RESIDUAL_LIMIT * abs(self.footer_pa)
+        return (not self.fallback and self.footer_pa > 0
+                and abs(self.residual_pa) < RESIDUAL_LIMIT * self.footer_pa)
 
 
 @dataclass
@@ -225,7 +234,8 @@ def deck(header, netlist, conditions, codes, name="trim", mismatch=True, stop=Tr
                 lines.append("let going = 1")
                 for code in codes:
                     test = f"going * ({code} gt floor{index})" if flip else "going"
-                    lines += [f"if {test}", f"alter Vcode dc={code}", "op"]
+                    lines += [f"if {test}", f"alter Vcode dc={code}", "op",
+                              f'echo "{SOLVED} {index} {pattern} {code}"']
                     lines += [f"let d{r}_{c} = v({cell(r, c)}.q) - v({cell(r, c)}.qb)"
                               for r in range(ROWS) for c in range(COLUMNS)]
                     lines += [f"let bleed = {BLEED_DEVICE}", f"let code = {code}",
@@ -449,8 +459,9 @@ def decide(points, table=GUARD_CODES, strict=True):
     codes = sorted({code for _, code in points})
     for (pattern, code), value in points.items():
         if strict and not value.resolved:
-            raise TrimError(f"{pattern} code {code} is unresolved: residual "
-                            f"{value.residual_pa:.3g} pA against footer {value.footer_pa:.3g} pA")
+            how = ("came from ngspice's transient fallback" if value.fallback else
+                   f"residual {value.residual_pa:.3g} pA against footer {value.footer_pa:.3g} pA")
+            raise TrimError(f"{pattern} code {code} is unresolved: {how}")
     keeps = {code: all(not points[(pattern, code)].lost for pattern in PATTERNS
                        if (pattern, code) in points) for code in codes}
     lowest = lowest_keeping(keeps)
@@ -513,9 +524,31 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
         return read_table(table) if table.exists() else None
 
     points = gather(read, conditions, codes, stop)
+    if FALLBACK in run.stderr:
+        raise TrimError(f"a transient fallback was reported apart from its point, see {log}")
+    for index, pattern, code in fallbacks(run.stdout):
+        temp, level = conditions[index]
+        if (temp, level, pattern, code) in points:
+            points[(temp, level, pattern, code)].fallback = True
     if keyed:
         return points
     return {(pattern, code): value for (_, _, pattern, code), value in points.items()}
+
+
+def fallbacks(log):
+    """(index, pattern, code) of every point whose op came from the transient fallback."""
+    found, fell = [], False
+    for line in log.splitlines():
+        if FALLBACK in line:
+            fell = True
+        elif line.startswith(SOLVED):
+            words = line.split()
+            if len(words) != 5:
+                raise TrimError(f"unreadable marker line '{line}'")
+            if fell:
+                found.append((int(words[2]), words[3], int(words[4])))
+            fell = False
+    return found
 
 
 def chip_header(header, path):

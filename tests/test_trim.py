@@ -292,3 +292,30 @@ def test_chip_header_drops_only_the_seed(tmp_path):
 def test_chip_header_of_a_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         trim.chip_header(tmp_path / "none.spice", tmp_path / "chip.spice")
+
+
+# Transient fallback
+
+def test_fallback_marks_only_the_point_that_follows_it():
+    log = "\n".join(["Note: Starting source stepping", "solved point 0 checkerboard 7",
+                     "Warning: source stepping failed", "Note: Transient op started",
+                     "Note: Transient op finished successfully", "solved point 0 checkerboard 6",
+                     "solved point 1 inverse 5"])
+    assert trim.fallbacks(log) == [(0, "checkerboard", 6)]
+
+
+def test_garbled_marker_fails():
+    with pytest.raises(TrimError, match="marker"):
+        trim.fallbacks("Note: Transient op started\nsolved point 0 checkerboard")
+
+
+def test_fallback_or_negative_footer_is_unresolved():
+    point = sample(3, "checkerboard")
+    assert point.resolved
+    point.fallback = True
+    assert not point.resolved
+    chip = points({"checkerboard": 2, "inverse": 2})
+    chip[("checkerboard", 4)].fallback = True
+    with pytest.raises(TrimError, match="fallback"):
+        trim.decide(chip)
+    assert not sample(3, "inverse", footer=-200.0).resolved

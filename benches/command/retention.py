@@ -76,7 +76,9 @@ def main():
     for temp in TEMPERATURES:
         points = trim.solve(header, netlist, temp, settings["vdd"], codes=(chip.code,),
                             workdir=directory, name=f"vret_{temp}c")
+        # VRET on the sweep's grid, so that the sweep ends exactly at VDD
         vret = min(points[(pattern, chip.code)].vret for pattern in trim.PATTERNS)
+        vret = STEP_MV * 1e-3 * round(vret / (STEP_MV * 1e-3))
         folder = directory / f"ncurve_{temp}c"
         for side in ncurve.SIDES:
             text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side)

@@ -183,6 +183,7 @@ def record_of(point):
             "array_pa": float(point.array_pa), "supply_pa": float(point.supply_pa),
             "residual_pa": float(point.residual_pa),
             "array_residual_pa": float(point.array_residual_pa),
+            "fallback": bool(point.fallback),
             "lost": [[int(row), int(column)] for row, column in point.lost],
             "resolved": bool(point.resolved)}
 
@@ -372,7 +373,9 @@ def balance_pa(point):
 
 
 def balanced(point):
-    return abs(balance_pa(point)) < trim.RESIDUAL_LIMIT * abs(point["footer_pa"])
+    """Resolved as the trim search judges it: no transient fallback, a positive footer
+    current and the footer residual under 1% of it."""
+    return point["resolved"]
 
 
 def millivolts(value):
