@@ -47,10 +47,11 @@ it. A row that is not built yet is listed in signoff/pending.
    * - R5
      - A short sleep passes a drift test while VVSS is still far below its operating point.
      - medium-high
-     - The macro testbench first sleeps the same macro holding each pattern for 100 s, takes
-       its settled VVSS as the operating point and twice its settling time to 5 mV as the sleep
-       length, and prints VVSS at wake against that operating point.
-     - macro testbench (vvss_gap_mv); row sleep_settled (pending with macro_trim).
+     - The bleed footer settles within about 10 ms at 0 C. The macro testbench sleeps 20 ms
+       and prints VVSS at the end of each sleep against the DC operating point of the sleeping
+       array and footer at the same condition.
+     - macro_trim testbench (vvss_gap_mv against the DC operating point of the sleeping array
+       and footer at the row's condition); row sleep_settled.
    * - R6
      - Every run of the rows together costs several times the CI budget.
      - high

@@ -5,9 +5,9 @@
 .subckt bitcell bl wl wlb was wasb ras vdd vvss vss
 
 * Latch
-* The pull-ups are hvt at 0.35 um so that in sleep the array leaks mostly through
-* the back-biased lvt pull-downs, the same device kind as the footer clamp.
-* Minimum-width lvt pull-downs keep the active trip point near mid-rail.
+* The pull-ups are hvt at 0.35 um to keep the array's sleep current small beside
+* the footer's bleed, which sets VVSS. Minimum-width lvt pull-downs keep the
+* active trip point near mid-rail.
 XM1  qb  q    vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2  qb  q    vvss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3  qx  qb   vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
