@@ -264,3 +264,30 @@ header, and every figure of the trim search so far belongs to that draw. In a mi
 header carries the sample's seed, and two samples of the retention testbench at tt solved
 different chips (VVSS 1.195 V and 1.201 V at code 4). The search now includes a copy of the
 header without its seed, and the chip's seed is 1, the draw of every earlier figure.
+
+26. Sleep N-curves in the kit's compatibility mode
+==================================================
+
+The retention testbench failed at fs and ss, 0 C, and at ss, 70 C (two samples a corner at
+1.62 V). At 0 C the DC sweep of the forced node failed Newton at a few steps near the
+metastable point. ngspice then tried
+gmin and source stepping, which returned points that were no solution (spikes of up to
+150 nA among currents of 0.1 pA), and these set the tolerance that decides which samples count
+as zero, so a crossing was lost. The same deck run without the kit's HSPICE compatibility mode
+(hsa, which signoff's start-up file sets) converged at every step.
+The deck now skips gmin and source stepping and goes straight to the transient continuation,
+which gave smooth curves at every failing case. At ss, 70 C the low node rests a fraction of a
+millivolt below VVSS, outleaked to ground, so a sweep that starts at VVSS begins inside the
+first lobe; the sweep now runs from 5 mV below VVSS to 10 mV above VDD. A wider start (0.1 V)
+was tried first: the currents below VVSS grow to tens of picoamperes and raise the zero
+tolerance above the whole second lobe at ss, 0 C.
+
+27. Transient fallbacks in a log of two streams
+===============================================
+
+The trim search marks a point whose operating point came from ngspice's transient fallback by
+the order of the fallback's note and the point's marker in the log. The notes go to stderr and
+the markers to stdout, which were captured apart, so every fallback was reported apart from its
+point and the footer design run stopped at five phases (ss, sf and fs cold, sf hot, tt cold at
+1.98 V). ngspice now runs with both streams in one unbuffered pipe; in a rerun of the ss cold
+phase the fallbacks fell at code 0 of each pattern, as settling at that code had suggested.

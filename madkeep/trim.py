@@ -23,6 +23,7 @@ prints `name = number` lines (trim_code, lowest_code, vret_mv, ...).
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -503,16 +504,21 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     path = workdir / f"{name}.sp"
     chip = chip_header(header, workdir / f"{name}_header.spice")
     path.write_text(deck(chip, Path(netlist).resolve(), conditions, codes, name, mismatch, stop))
+    # ngspice writes its notes, the transient fallback's among them, to stderr
+    # and the point markers to stdout: one unbuffered stream keeps their order.
+    if shutil.which("stdbuf") is None:
+        raise TrimError("stdbuf not found (coreutils)")
     try:
-        run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+        run = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(path)],
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                              cwd=workdir)
     except FileNotFoundError:
         raise TrimError("ngspice not found") from None
     log = workdir / f"{name}.log"
-    log.write_text(run.stdout + run.stderr)
+    log.write_text(run.stdout)
     if run.returncode != 0:
         raise TrimError(f"ngspice failed ({run.returncode}), see {log}")
-    errors = [line for line in (run.stdout + run.stderr).splitlines()
+    errors = [line for line in run.stdout.splitlines()
               if re.search(r"\berror\b|doAnalyses|singular|timestep too small", line, re.I)]
     if errors:
         raise TrimError(f"ngspice reported: {errors[0]}, see {log}")
@@ -524,8 +530,6 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
         return read_table(table) if table.exists() else None
 
     points = gather(read, conditions, codes, stop)
-    if FALLBACK in run.stderr:
-        raise TrimError(f"a transient fallback was reported apart from its point, see {log}")
     for index, pattern, code in fallbacks(run.stdout):
         temp, level = conditions[index]
         if (temp, level, pattern, code) in points:
@@ -548,6 +552,8 @@ def fallbacks(log):
             if fell:
                 found.append((int(words[2]), words[3], int(words[4])))
             fell = False
+    if fell:
+        raise TrimError("a transient fallback was reported after the last point's marker")
     return found
 
 

@@ -304,6 +304,11 @@ def test_fallback_marks_only_the_point_that_follows_it():
     assert trim.fallbacks(log) == [(0, "checkerboard", 6)]
 
 
+def test_fallback_after_the_last_marker_fails():
+    with pytest.raises(TrimError, match="after the last"):
+        trim.fallbacks("solved point 0 checkerboard 7\nNote: Transient op started")
+
+
 def test_garbled_marker_fails():
     with pytest.raises(TrimError, match="marker"):
         trim.fallbacks("Note: Transient op started\nsolved point 0 checkerboard")

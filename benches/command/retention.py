@@ -11,12 +11,17 @@ from madkeep import bench, ncurve, trim  # noqa: E402
 
 TEMPERATURES = (0, 70)
 STEP_MV = 0.5
+BELOW_V = 0.005  # sweep start below VVSS: at ss, 70 C the low node rests under it
+ABOVE_V = 0.01   # sweep end above VDD, so that the high rest is crossed, never an end
 
 DECK = """madkeep retention: sleep N-curves of one cell at {temp} C, VRET {vret:.4f} V
 .temp {temp}
 
-* Femtoampere junctions at a raised VVSS would be swamped by the default gmin
-.options gmin=1e-18 abstol=1e-18
+* Femtoampere junctions at a raised VVSS would be swamped by the default gmin.
+* Near the metastable point a step can fail Newton. At fs, 0 C gmin and source
+* stepping then gave points that were no solution (spikes of nanoamperes),
+* where going straight to the transient continuation gave a smooth curve.
+.options gmin=1e-18 abstol=1e-18 itl2=500 gminsteps=0 srcsteps=0
 
 * Sleep state: bitline held at VDD, every row line in hold
 Vdd     vdd   0  {{vdd}}
@@ -41,8 +46,9 @@ R{side}  force  xcell.{side}  1k
 save i(V{side})
 set wr_singlescale
 set wr_vecnames
-let top = @vdd[dc]
-let low = top - {vret:.6f}
+* From below VVSS (at ss, 70 C the low node rests under it) to above VDD
+let top = @vdd[dc] + {above}
+let low = @vdd[dc] - {vret:.6f} - {below}
 dc V{side} $&low $&top {step}
 let iin = -i(V{side})
 wrdata ncurve_{side}.dat iin
@@ -76,12 +82,11 @@ def main():
     for temp in TEMPERATURES:
         points = trim.solve(header, netlist, temp, settings["vdd"], codes=(chip.code,),
                             workdir=directory, name=f"vret_{temp}c")
-        # VRET on the sweep's grid, so that the sweep ends exactly at VDD
         vret = min(points[(pattern, chip.code)].vret for pattern in trim.PATTERNS)
-        vret = STEP_MV * 1e-3 * round(vret / (STEP_MV * 1e-3))
         folder = directory / f"ncurve_{temp}c"
         for side in ncurve.SIDES:
-            text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side)
+            text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side,
+                              below=BELOW_V, above=ABOVE_V)
             bench.run(bench.render(text, header, netlist), folder, f"ncurve_{side}")
         results[temp] = sleep_svnm(folder)
         print(f"vret_{temp}c_mv = {1e3 * vret:.1f}")
