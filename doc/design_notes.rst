@@ -270,17 +270,26 @@ header without its seed, and the chip's seed is 1, the draw of every earlier fig
 
 The retention testbench failed at fs and ss, 0 C, and at ss, 70 C (two samples a corner at
 1.62 V). At 0 C the DC sweep of the forced node failed Newton at a few steps near the
-metastable point. ngspice then tried
-gmin and source stepping, which returned points that were no solution (spikes of up to
-150 nA among currents of 0.1 pA), and these set the tolerance that decides which samples count
-as zero, so a crossing was lost. The same deck run without the kit's HSPICE compatibility mode
-(hsa, which signoff's start-up file sets) converged at every step.
-The deck now skips gmin and source stepping and goes straight to the transient continuation,
-which gave smooth curves at every failing case. At ss, 70 C the low node rests a fraction of a
-millivolt below VVSS, outleaked to ground, so a sweep that starts at VVSS begins inside the
-first lobe; the sweep now runs from 5 mV below VVSS to 10 mV above VDD. A wider start (0.1 V)
-was tried first: the currents below VVSS grow to tens of picoamperes and raise the zero
-tolerance above the whole second lobe at ss, 0 C.
+metastable point. ngspice then tried gmin and source stepping, and after them the transient
+continuation, which returned points that were no solution (spikes of up to 150 nA among
+currents of 0.1 pA); these set the tolerance that decides which samples count as zero, so a
+crossing was lost. The same deck run without the kit's HSPICE compatibility mode (hsa, which
+signoff's start-up file sets) converged at every step. Going straight to the transient
+continuation (gmin and source stepping off) mended fs and ss at 0 C but left such points at
+sf, 0 C and fs, 70 C, where ngspice's own sequence gave smooth curves; neither setting served
+every corner (runs of two samples a corner, one with each setting). The testbench now sweeps
+each side with both settings and takes every curve with one or three crossings; where both
+settings gave curves, over 40 sides, they agreed within 0.9 mV, and the testbench fails where
+they differ by more than 1 mV or where neither gives a curve.
+
+Two more causes showed on the way. At ss, 70 C the low node rests a fraction of a millivolt
+below VVSS, outleaked to ground, so a sweep that starts at VVSS begins inside the first lobe;
+the sweep now runs from 5 mV below VVSS to 10 mV above VDD. A wider start (0.1 V) was tried
+first: the currents below VVSS grow to tens of picoamperes and raise the zero tolerance above
+the whole second lobe at ss, 0 C. At ff, 0 C the first lobe (nanoamperes, the fast pull-down)
+is two thousand times the second (the slow pull-up), above the tolerance of a thousandth of the
+largest current that the hold sweeps use; a sweep that runs past both rests needs no stable
+ends, and the retention testbench takes a millionth.
 
 27. Transient fallbacks in a log of two streams
 ===============================================

@@ -87,9 +87,14 @@ def read_curve(path):
 # Crossings and margins
 # ------------------------------------------------------------------------------
 
-def crossings(voltage, current):
-    """Zero crossings as (voltage, sign of the lobe that follows)."""
-    tolerance = STABLE_TOLERANCE * np.max(np.abs(current))
+def crossings(voltage, current, relative=STABLE_TOLERANCE):
+    """Zero crossings as (voltage, sign of the lobe that follows).
+
+    A sweep that runs past both stable points needs no stable ends and takes a
+    far smaller relative tolerance: in sleep at ff one lobe can be a thousand
+    times the other.
+    """
+    tolerance = relative * np.max(np.abs(current))
     significant = np.flatnonzero(np.abs(current) > tolerance)
     found = []
 
@@ -109,11 +114,11 @@ def crossings(voltage, current):
     return found
 
 
-def margins(voltage, current):
+def margins(voltage, current, relative=STABLE_TOLERANCE):
     if not np.any(current):
         raise CurveError("current is zero over the whole sweep")
 
-    found = crossings(voltage, current)
+    found = crossings(voltage, current, relative)
     if found and found[0][1] < 0:
         raise CurveError("first lobe is negative: I_in must be the current delivered into the node")
     if len(found) != 3:

@@ -223,3 +223,16 @@ def test_ngspice_latch_from_command_line():
     # the stronger pull-down on q gives that side the wider hold margin
     assert 0 < float(figures["svnm_qb_mv"]) < float(figures["svnm_q_mv"]) < 1800
     assert float(figures["svnm_mv"]) == float(figures["svnm_qb_mv"])
+
+
+def test_lopsided_lobes_need_the_small_tolerance():
+    # A sweep past both rests: a first lobe 2000 times the second, as in sleep at ff, cold
+    voltage = np.linspace(-0.01, 0.39, 801)
+    current = np.where(voltage < 0.1, 2e-9 * np.sin(np.pi * voltage / 0.1),
+                       -1e-12 * np.sin(np.pi * (voltage - 0.1) / 0.28))
+    current[voltage >= 0.38] = 1e-12 * (voltage[voltage >= 0.38] - 0.38) / 0.01
+    with pytest.raises(ncurve.CurveError, match="found 2 zero crossings"):
+        ncurve.margins(voltage, current)
+    found = ncurve.margins(voltage, current, relative=1e-6)
+    assert found.svnm_mv == pytest.approx(100.0, abs=2)
+    assert found.wtv_mv == pytest.approx(280.0, abs=2)

@@ -32,9 +32,15 @@ def cubic(a, b, c, k=1e-6):
     return voltage, k * (voltage - a) * (voltage - b) * (voltage - c)
 
 
-def cell(directory, q, qb):
-    write(directory / "ncurve_q.dat", *q)
-    write(directory / "ncurve_qb.dat", *qb)
+def cell(directory, q, qb, settings=None):
+    """Both sides' curves, the same from every solver setting unless given."""
+    for setting in settings or retention.SETTINGS:
+        write(directory / f"ncurve_q_{setting}.dat", *q)
+        write(directory / f"ncurve_qb_{setting}.dat", *qb)
+
+
+def worst(directory):
+    return retention.sleep_svnm(directory)[0]
 
 
 # ------------------------------------------------------------------------------
@@ -43,29 +49,55 @@ def cell(directory, q, qb):
 
 def test_bistable_cell_gives_the_worse_side(tmp_path):
     cell(tmp_path, cubic(LOW, 1.30, HIGH), cubic(LOW, 1.35, HIGH))
-    assert retention.sleep_svnm(tmp_path) == pytest.approx(100.0, abs=0.5)
+    assert worst(tmp_path) == pytest.approx(100.0, abs=0.5)
 
 
 def test_worse_side_is_taken_in_both_orders(tmp_path):
     cell(tmp_path, cubic(LOW, 1.35, HIGH), cubic(LOW, 1.30, HIGH))
-    assert retention.sleep_svnm(tmp_path) == pytest.approx(100.0, abs=0.5)
+    assert worst(tmp_path) == pytest.approx(100.0, abs=0.5)
 
 
 def test_doubled_current_keeps_the_margin(tmp_path):
     cell(tmp_path, cubic(LOW, 1.30, HIGH, 2e-6), cubic(LOW, 1.30, HIGH, 2e-6))
-    assert retention.sleep_svnm(tmp_path) == pytest.approx(100.0, abs=0.5)
+    assert worst(tmp_path) == pytest.approx(100.0, abs=0.5)
 
 
 def test_monostable_cell_has_no_margin(tmp_path):
     voltage = np.round(np.arange(LOW, HIGH + 2.5e-4, 5e-4), 9)
     current = -1e-9 * (voltage - LOW)
     cell(tmp_path, (voltage, current), cubic(LOW, 1.30, HIGH))
-    assert retention.sleep_svnm(tmp_path) == 0.0
+    assert worst(tmp_path) == 0.0
 
 
 def test_missing_curve_fails(tmp_path):
-    write(tmp_path / "ncurve_q.dat", *cubic(LOW, 1.30, HIGH))
+    for setting in retention.SETTINGS:
+        write(tmp_path / f"ncurve_q_{setting}.dat", *cubic(LOW, 1.30, HIGH))
     with pytest.raises(ncurve.CurveError):
+        retention.sleep_svnm(tmp_path)
+
+
+def test_a_setting_with_a_false_point_gives_way(tmp_path):
+    cell(tmp_path, cubic(LOW, 1.30, HIGH), cubic(LOW, 1.35, HIGH))
+    voltage, current = cubic(LOW, 1.35, HIGH)
+    current[np.argmin(np.abs(voltage - 1.50))] = 1e-7
+    write(tmp_path / "ncurve_qb_direct.dat", voltage, current)
+    margin, sides = retention.sleep_svnm(tmp_path)
+    assert margin == pytest.approx(100.0, abs=0.5)
+    assert sides["qb"][1] == ["stepping"]
+
+
+def test_settings_that_disagree_fail(tmp_path):
+    cell(tmp_path, cubic(LOW, 1.30, HIGH), cubic(LOW, 1.35, HIGH), ["stepping"])
+    cell(tmp_path, cubic(LOW, 1.30, HIGH), cubic(LOW, 1.33, HIGH), ["direct"])
+    with pytest.raises(ncurve.CurveError, match="disagree"):
+        retention.sleep_svnm(tmp_path)
+
+
+def test_no_setting_with_a_curve_fails(tmp_path):
+    voltage, current = cubic(LOW, 1.30, HIGH)
+    current[np.argmin(np.abs(voltage - 1.50))] = 1e-7
+    cell(tmp_path, cubic(LOW, 1.30, HIGH), (voltage, current))
+    with pytest.raises(ncurve.CurveError, match="no solver setting"):
         retention.sleep_svnm(tmp_path)
 
 

@@ -13,15 +13,23 @@ TEMPERATURES = (0, 70)
 STEP_MV = 0.5
 BELOW_V = 0.005  # sweep start below VVSS: at ss, 70 C the low node rests under it
 ABOVE_V = 0.01   # sweep end above VDD, so that the high rest is crossed, never an end
+RELATIVE = 1e-6  # zero tolerance of the crossings; at ff, 0 C the lobes differ 2000 times
+AGREE_MV = 1.0   # largest difference of the two settings where both give a curve
+
+# Two solver settings for the steps that fail Newton near the metastable point.
+# In the kit's compatibility mode (hsa) ngspice's own sequence, gmin and source
+# stepping and then the transient continuation, left points that were no
+# solution at ss, 0 C, and the transient continuation alone left them at sf,
+# 0 C and fs, 70 C; either gave smooth curves elsewhere and agreed within 1 mV
+# where both did (design note 26). A side takes every setting whose curve has
+# one or three crossings, and fails if none has or if they disagree.
+SETTINGS = {"stepping": "", "direct": "gminsteps=0 srcsteps=0"}
 
 DECK = """madkeep retention: sleep N-curves of one cell at {temp} C, VRET {vret:.4f} V
 .temp {temp}
 
-* Femtoampere junctions at a raised VVSS would be swamped by the default gmin.
-* Near the metastable point a step can fail Newton. At fs, 0 C gmin and source
-* stepping then gave points that were no solution (spikes of nanoamperes),
-* where going straight to the transient continuation gave a smooth curve.
-.options gmin=1e-18 abstol=1e-18 itl2=500 gminsteps=0 srcsteps=0
+* Femtoampere junctions at a raised VVSS would be swamped by the default gmin
+.options gmin=1e-18 abstol=1e-18 itl2=500 {stepping}
 
 * Sleep state: bitline held at VDD, every row line in hold
 Vdd     vdd   0  {{vdd}}
@@ -51,22 +59,38 @@ let top = @vdd[dc] + {above}
 let low = @vdd[dc] - {vret:.6f} - {below}
 dc V{side} $&low $&top {step}
 let iin = -i(V{side})
-wrdata ncurve_{side}.dat iin
+wrdata ncurve_{side}_{setting}.dat iin
 .endc
 .end
 """
 
 
+def side_svnm(directory, side):
+    """SVNM of one side in mV from both solver settings.
+
+    A setting whose curve does not cross zero once or three times failed; where
+    both succeed they must agree.
+    """
+    found = {}
+    for setting in SETTINGS:
+        voltage, current = ncurve.read_curve(Path(directory) / f"ncurve_{side}_{setting}.dat")
+        count = len(ncurve.crossings(voltage, current, RELATIVE))
+        if count == 1:
+            found[setting] = 0.0
+        elif count == 3:
+            found[setting] = ncurve.margins(voltage, current, RELATIVE).svnm_mv
+    if not found:
+        raise ncurve.CurveError(f"{directory}: side {side}: no solver setting gave a curve with "
+                                "one or three zero crossings")
+    if max(found.values()) - min(found.values()) > AGREE_MV:
+        raise ncurve.CurveError(f"{directory}: side {side}: settings disagree: {found}")
+    return min(found.values()), sorted(found)
+
+
 def sleep_svnm(directory):
-    """Worst SVNM of both curves in mV; a cell with one stable point has none."""
-    worst = None
-    for side, name in ncurve.SIDES.items():
-        voltage, current = ncurve.read_curve(Path(directory) / name)
-        if len(ncurve.crossings(voltage, current)) == 1:
-            return 0.0
-        margin = ncurve.margins(voltage, current).svnm_mv
-        worst = margin if worst is None else min(worst, margin)
-    return worst
+    """Worst SVNM of both sides in mV, and the settings that gave each side."""
+    margins = {side: side_svnm(directory, side) for side in ncurve.SIDES}
+    return min(margin for margin, _ in margins.values()), margins
 
 
 def main():
@@ -85,10 +109,14 @@ def main():
         vret = min(points[(pattern, chip.code)].vret for pattern in trim.PATTERNS)
         folder = directory / f"ncurve_{temp}c"
         for side in ncurve.SIDES:
-            text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side,
-                              below=BELOW_V, above=ABOVE_V)
-            bench.run(bench.render(text, header, netlist), folder, f"ncurve_{side}")
-        results[temp] = sleep_svnm(folder)
+            for setting, stepping in SETTINGS.items():
+                text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side,
+                                  below=BELOW_V, above=ABOVE_V, setting=setting,
+                                  stepping=stepping)
+                bench.run(bench.render(text, header, netlist), folder, f"ncurve_{side}_{setting}")
+        results[temp], sides = sleep_svnm(folder)
+        for side, (margin, used) in sides.items():
+            print(f"# {temp} C, side {side}: {margin:.1f} mV from {' and '.join(used)}")
         print(f"vret_{temp}c_mv = {1e3 * vret:.1f}")
         print(f"svnm_{temp}c_mv = {results[temp]:.1f}")
 
