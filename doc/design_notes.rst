@@ -300,3 +300,18 @@ the markers to stdout, which were captured apart, so every fallback was reported
 point and the footer design run stopped at five phases (ss, sf and fs cold, sf hot, tt cold at
 1.98 V). ngspice now runs with both streams in one unbuffered pipe; in a rerun of the ss cold
 phase the fallbacks fell at code 0 of each pattern, as settling at that code had suggested.
+
+28. Sleep entry at ss, cold, a tenth of a millisecond late
+=========================================================
+
+The footer design run (runs/vret) gave VVSS 10.09 ms to come within 10 mV of its operating
+point after sleep entry at ss, 0 C, 1.62 V and the trimmed code 3, against 10 ms, and 9.52 ms
+at fs. The last millivolts follow the small-signal time constant of the VVSS node against the
+bleed and clamp stacks, which scales with the footer's current. Every bleed and clamp device
+was widened by one half (bleed unit 192 um, clamp unit 30 um), which keeps the width ratio and
+so VRET within a few millivolts. A scratch run of the ss deck with the wider footer went from
+9.2 to 7.0 ms against its final value; the design run redone gives 7.55 ms at ss and 7.07 ms
+at fs at the trimmed codes, with the same trimmed code at every corner, and the sleep current
+at tt, 27 C, 1.8 V rose from 10.7 to 12.8 nA with the periphery's 6.6 nA, under the 15 nA
+stretch. Earlier attempts at the same figure were the first bleed footer (10.3 ms at fs, code
+0, footer alone) and the minimum-length stacks of design note 23.

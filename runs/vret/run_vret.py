@@ -44,7 +44,7 @@ SETTLE = (0, 1.62)
 SETTLE_MS = 20
 SETTLE_MV = 10
 SETTLE_LIMIT_MS = 10
-LANES = 3
+LANES = 6
 
 # Phases
 # Started in this order, so that a run cut short still has the trim and the
@@ -432,7 +432,7 @@ def write_report(chips, body):
         "",
         "The sleep footer holds VVSS above VSS while the array sleeps. A bleed of four",
         "diode-connected nfet_01v8_lvt devices feeds VVSS from VDD through legs enabled by the",
-        "complement of the 3-bit trim code, and a clamp of five diode-connected nfet_01v8_lvt",
+        "complement of the 3-bit trim code, and a clamp of six diode-connected nfet_01v8_lvt",
         "devices, binary-weighted by the code, carries it to VSS. The retained voltage VRET is",
         "VDD - VVSS. Every figure below is an operating point or transient of the sleeping",
         f"16 x 16 array and footer of the corner chip (mismatch seed {trim.CHIP_SEED}), simulated",
