@@ -315,3 +315,22 @@ at fs at the trimmed codes, with the same trimmed code at every corner, and the 
 at tt, 27 C, 1.8 V rose from 10.7 to 12.8 nA with the periphery's 6.6 nA, under the 15 nA
 stretch. Earlier attempts at the same figure were the first bleed footer (10.3 ms at fs, code
 0, footer alone) and the minimum-length stacks of design note 23.
+
+29. Whole words of 1s lost again after the footer was widened
+=============================================================
+
+The clean-clone run with the widened footer (design note 28) read whole words wrong at four of
+the twenty points of row function: ff, 0 C, 1.98 V (80 bits, five words in each pattern); sf,
+0 C, 1.98 V (16); ss, 70 C, 1.62 V (8, one word); tt, 0 C, 1.62 V (8, the first word after the
+second wake). VRET there was 326 to 824 mV, far above any retention edge, and VVSS was within
+0.1 mV of ground at the first clock edge. The ss deck was run again with the storage nodes,
+bitlines, sense enable and outputs of the failing word saved: the stored bits were intact, the
+bitlines of the 1s stayed at 1.59 V against a vref of 1.22 V and those of the 0s fell, the
+outputs of the 0s fell and those of the 1s never rose, and one time step of 0.37 ns spanned the
+rise of sense enable. This is the failure of design note 14 at other points: Gear steps and
+device bypass off (design note 22) kept the step short enough for the earlier netlist, and the
+larger footer moved the steps. A rerun with the signoff start-up file was needed to reproduce
+it at all: without ng_nomodcheck the kit's model check clamps a parameter (A2 above 1) and the
+same deck read every bit. The fix is in the testbench, breakpoints every 50 ps over the high
+phase of every read, the step that the access and read-path testbenches hold; it adds about
+2,900 time points to the 4,800 of the macro transient and has not yet been run at every point.

@@ -148,7 +148,8 @@ corners. The table gives each finding, its fix and what covers it.
        leakage that the kit's models lack.
      - high
      - As B1: the bleed carries nanoamperes, at least ten times the array's current into VVSS.
-     - runs/vret (settling transients at 0 C) and runs/vret/footer.md; rows sleep_settled and
+     - runs/vret (settling transients at 0 C, within 7.6 ms at every trimmed code after the
+       footer was widened, design note 28) and runs/vret/footer.md; rows sleep_settled and
        sleep_data_spread. The cold misses of sleep_settled in the first run of the bleed
        footer came from the macro testbench's default gmin (design note 21).
    * - B3

@@ -83,17 +83,20 @@ the periphery, the footer and the wire loads outside the array are schematic. "C
 | StrongARM input offset, sigma of 40 samples / noise, a .noise estimate | ss, 70 C | 19.7 mV / 4.4 mV rms | | schematic | unit testbenches, recorded |
 | Transistors in the macro | | 3,970 | 4,000 (budget) | | python3 scripts/count_devices.py |
 
-The retention row (hold SVNM at the trimmed code's VRET, worst of 0 and 70 C, 40 samples) is
+The retention row (sleep SVNM at the trimmed code's VRET, worst of 0 and 70 C, 40 samples) is
 not measured in CI. Its testbench, benches/command/retention.py, repeats the corner chip's trim
-search in each of its 200 runs, about 3 CPU-minutes a run, so it comes into the configuration
-with the retention model, which gives the code and VRET without the search. A recorded run of
-two samples per corner, `signoff sim runs/retention/retention.toml retention --samples 2`
-(extracted cell), is in the results table. VRET per code of the footer alone is in
+search and VRET solves in each of its 200 runs, about 4 CPU-minutes a run, so it comes into the
+configuration with the retention model, which gives the code and VRET without the search. A
+recorded run of two samples per corner, `signoff sim runs/retention/retention.toml retention
+--samples 2` (extracted cell, at commit 5584f81, before the footer was widened by one half,
+design note 28), is in the results table. VRET per code of the footer alone is in
 runs/vret/footer.md. The footer design run, runs/vret/vret.md (`build/venv/bin/python
 runs/vret/run_vret.py`), holds the corner chip's array and footer at five corners, 0, 27 and
 70 C, both supplies and all eight codes, with the trim, the guard, the settling transients at
 0 C, the bleed against the array's current at 70 C and the sleep current, and
-doc/vret_code.png plots its VRET against code at 27 C. Each block's shortest testbench at the
+doc/vret_code.png plots its VRET against code at 27 C. It does not repeat the 60 mV sleep SVNM
+at the trimmed code at 0 and 70 C and 1.98 V: the retention run above covers 0 and 70 C at
+1.62 V only, and no run yet covers 1.98 V. Each block's shortest testbench at the
 crossing corners (slow and cold, fast and hot at 1.62 V, passives against transistors) is in
 runs/crossings/crossings.md. Those runs predate the present footer, which appears in them only
 awake, as a load, through the same switch.
