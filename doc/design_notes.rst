@@ -328,8 +328,7 @@ bitlines, sense enable and outputs of the failing word saved: the stored bits we
 bitlines of the 1s stayed at 1.59 V against a vref of 1.22 V and those of the 0s fell, the
 outputs of the 0s fell and those of the 1s never rose, and one time step of 0.37 ns spanned the
 rise of sense enable. This is the failure of design note 14 at other points: Gear steps and
-device bypass off (design note 22) kept the step short enough for the earlier netlist, and the
-larger footer moved the steps. A rerun with the signoff start-up file was needed to reproduce
+device bypass off (design note 22) had not removed it at every point. A rerun with the signoff start-up file was needed to reproduce
 it at all: without ng_nomodcheck the kit's model check clamps a parameter (A2 above 1) and the
 same deck read every bit. The fix is in the testbench, breakpoints every 50 ps over the high
 phase of every read, the step that the access and read-path testbenches hold; it adds about
