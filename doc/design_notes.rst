@@ -332,4 +332,8 @@ device bypass off (design note 22) had not removed it at every point. A rerun wi
 it at all: without ng_nomodcheck the kit's model check clamps a parameter (A2 above 1) and the
 same deck read every bit. The fix is in the testbench, breakpoints every 50 ps over the high
 phase of every read, the step that the access and read-path testbenches hold; it adds about
-2,900 time points to the 4,800 of the macro transient and has not yet been run at every point.
+2,900 breakpoints to the 4,800 time points of the macro transient. Scratch runs of the ss, 70 C,
+1.62 V and sf, 0 C, 1.98 V decks of that run with those breakpoints added read every bit, in
+1,350 and 1,387 s of analysis against 620 s without them (on a loaded machine), which would
+add, by estimate, 150 to 250 core-minutes to CI. It has not been run at every point, and the macro testbench
+does not carry it yet.

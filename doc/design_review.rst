@@ -162,7 +162,9 @@ corners. The table gives each finding, its fix and what covers it.
        and the wake time (first edge at least 20 ns after sleep falls) are held by the macro
        and access testbenches.
      - Row function at every corner, with errors printed by pattern and word; the macro
-       testbench prints VVSS at the first edge after each wake.
+       testbench prints VVSS at the first edge after each wake. With the widened footer the
+       misreads came back at four of twenty points, and the row is pending on sense-phase
+       breakpoints in the macro testbench (design note 29).
    * - B4
      - A 20 ns clock failed and was set aside.
      - medium-high
