@@ -65,23 +65,25 @@ the periphery, the footer and the wire loads outside the array are schematic. "C
 | Figure | Condition | Value | Limit | Netlist | Run |
 |---|---|---|---|---|---|
 | Bits wrong, both patterns, code 7 (function_typ) | tt, 1.8 V, 27 C | 0 of 512 | 0 | extracted cell | CI |
-| Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at 19 points; 16 at ff, 0 C, 1.98 V (unmet, design note 20) | 0 | extracted cell | CI |
-| Trimmed code of the corner chip (27 C, 1.62 V) | tt, ss, ff, sf, fs | 2, 2, 3, 5, 2 | | extracted cell | CI (macro_trim) |
-| VRET at the trimmed code, nominal | all 20 function points | 393 to 738 mV | | extracted cell | CI (macro_trim) |
-| VVSS at wake against its operating point (sleep_settled) | all 20 function points | 1.5 to 10 mV at 7 points, 12 to 252 mV at 13 (unmet) | 10 mV | extracted cell | CI |
-| VVSS at the first clock edge, 20 ns after wake | all 20 function points | 0.0 mV | 50 mV (own row) | extracted cell | CI |
-| Sleep supply current, trimmed code 2 | tt, 1.8 V, 27 C | 9.3 nA | 40 nA (stretch 15 nA) | extracted cell | signoff sim sleep_trim --corner tt --samples 0 |
-| Settled VVSS spread over all zeros, all ones, checkerboard, code 7 | tt / fs | 0.00 / 0.10 mV | 10 mV (own row) | extracted cell | CI |
+| Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at 16 points; 80 at ff, 0 C, 1.98 V; 16 at sf, 0 C, 1.98 V; 8 at ss, 70 C, 1.62 V; 8 at tt, 0 C, 1.62 V (unmet, pending, design note 29) | 0 | extracted cell | CI |
+| Trimmed code of the corner chip (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4, 3, 4, 7, 3 | | extracted cell | CI (macro_trim) |
+| VRET at the trimmed code, nominal | all 20 function points | 326 to 845 mV | | extracted cell | CI (macro_trim) |
+| VVSS at wake against its operating point (sleep_settled) | all 20 function points | 0.00 to 0.11 mV | 10 mV | extracted cell | CI |
+| VVSS at the first clock edge, 20 ns after wake | all 20 function points | 0.0 to 0.1 mV | 50 mV (own row) | extracted cell | CI |
+| VVSS within 10 mV of its operating point after sleep entry, trimmed code | five corners, 0 C, 1.62 V | 7.55 ms (ss) | 10 ms | extracted cell | runs/vret/vret.md |
+| Sleep supply current, trimmed code 4 | tt, 1.8 V, 27 C | 12.57 nA | 40 nA (stretch 15 nA) | extracted cell | CI (sleep_trim) |
+| Settled VVSS spread over all zeros, all ones, checkerboard, code 7 | tt / fs | 0.00 / 0.07 mV | 10 mV (own row) | extracted cell | CI |
 | Read access from the clock edge, 10 ns clock | ss, 1.62 V, 0 / 70 C | 3.81 / 3.77 ns | 10 ns (stretch 6 ns) | extracted cell | CI |
 | Read errors, read path, vref at VDD - 0.4, - 0.5 and - 0.3 V, 40 samples | ss and ff, 0 and 70 C | 0 | 0 (own rows) | extracted cell | CI |
-| Bitline swing past vref at sense enable, 40 samples | ss and ff, 0 and 70 C | 295 mV worst (ss, 70 C) | 200 mV (own row) | extracted cell | CI |
+| Bitline swing past vref at sense enable, 40 samples | ss and ff, 0 and 70 C | 295 mV worst | 200 mV (own row) | extracted cell | CI |
 | Read errors with mismatch, access testbench, 8 samples | ss, 1.62 V, 0 and 70 C | 0 (tacc 3.38 to 3.49 ns) | | schematic cell | signoff sim access --corner ss --samples 8, recorded |
 | Write time from word-line rise, 40 samples | ss, 1.62 V, 0 and 70 C | 1.17 ns | 5 ns | extracted cell | CI |
-| VVSS bump of a whole-row write | ff, 1.98 V, 70 C | 121 mV | 150 mV (own row) | extracted cell | CI |
-| Active hold SVNM, 40 samples at each corner | five corners, 1.62 V | 470 mV (sf) | 400 mV | extracted cell | CI |
+| VVSS bump of a whole-row write | ff, 1.98 V, 70 C | 129 mV | 150 mV (own row) | extracted cell | CI |
+| Active hold SVNM, 40 samples at each corner | five corners, 1.62 V | 470 mV | 400 mV | extracted cell | CI |
 | Hold SVNM of the drawn cell alone, nominal | five corners, 1.62 V | 504 mV (sf) | 400 mV | extracted cell | CI (signoff/bitcell.toml) |
+| Sleep SVNM at the trimmed code, worst of 0 and 70 C, 2 samples a corner | tt, ss, ff, sf, fs, 1.62 V | 102.3, 101.4, 83.7, 120.2, 169.3 mV | 60 mV (40 samples asked) | extracted cell | signoff sim runs/retention/retention.toml retention --samples 2, at 5584f81 (before the footer was widened), recorded |
 | StrongARM input offset, sigma of 40 samples / noise, a .noise estimate | ss, 70 C | 19.7 mV / 4.4 mV rms | | schematic | unit testbenches, recorded |
-| Transistors in the macro | | 3,970 | 4,000 (budget) | | python3 scripts/count_devices.py |
+| Transistors in the macro | | 3,980 | 4,000 (budget) | | python3 scripts/count_devices.py |
 
 The retention row (sleep SVNM at the trimmed code's VRET, worst of 0 and 70 C, 40 samples) is
 not measured in CI. Its testbench, benches/command/retention.py, repeats the corner chip's trim
@@ -132,11 +134,13 @@ in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the parts of the specification that are not built yet.
 
-A run of .ci/run on a clean clone of this tree on an 8-core, 24 GB machine took 64.0 minutes
-of wall time and 335 core-minutes (330.7 user, 4.5 system), with signoff run at six parallel
-jobs, the number that memory allows for whole-macro transients of 2.8 GB. The twenty
-macro_trim runs take about 240 of those core-minutes: each repeats the trim search of the
-corner chip (about 3 CPU-minutes) and a Gear transient of the whole macro (8 to 13 minutes).
+A run of .ci/run on a clean clone of this tree (commit 62f2d25) on an 8-core, 24 GB machine
+took 73.4 minutes of wall time and 388 core-minutes (384.0 user, 4.2 system, children
+included), with signoff run at six parallel jobs, the number that memory allows for
+whole-macro transients of 2.8 GB, and ended SIGNOFF OPEN with every open row in
+signoff/pending. The twenty macro_trim runs take most of those core-minutes: each repeats the
+trim search of the corner chip (about 3 CPU-minutes) and a Gear transient of the whole macro
+(about 10 minutes); the planted faults add about 10 minutes of wall time.
 This is over the 200 core-minutes and 30 minutes that CI aims at.
 
 ## 6. Layout of the project
