@@ -269,7 +269,7 @@ header without its seed, and the chip's seed is 1, the draw of every earlier fig
 ==================================================
 
 The retention testbench failed at fs and ss, 0 C, and at ss, 70 C (two samples a corner at
-1.62 V). At 0 C the DC sweep of the forced node failed Newton at a few steps near the
+1.62 V, extracted bitcell, `signoff sim runs/retention/retention.toml retention --samples 2`). At 0 C the DC sweep of the forced node failed Newton at a few steps near the
 metastable point. ngspice then tried gmin and source stepping, and after them the transient
 continuation, which returned points that were no solution (spikes of up to 150 nA among
 currents of 0.1 pA); these set the tolerance that decides which samples count as zero, so a
@@ -304,7 +304,7 @@ phase the fallbacks fell at code 0 of each pattern, as settling at that code had
 28. Sleep entry at ss, cold, a tenth of a millisecond late
 =========================================================
 
-The footer design run (runs/vret) gave VVSS 10.09 ms to come within 10 mV of its operating
+The footer design run (runs/vret, schematic periphery with the extracted bitcell) gave VVSS 10.09 ms to come within 10 mV of its operating
 point after sleep entry at ss, 0 C, 1.62 V and the trimmed code 3, against 10 ms, and 9.52 ms
 at fs. The last millivolts follow the small-signal time constant of the VVSS node against the
 bleed and clamp stacks, which scales with the footer's current. Every bleed and clamp device
@@ -319,7 +319,8 @@ stretch. Earlier attempts at the same figure were the first bleed footer (10.3 m
 29. Whole words of 1s lost again after the footer was widened
 =============================================================
 
-The clean-clone run with the widened footer (design note 28) read whole words wrong at four of
+The clean-clone run of .ci/run with the widened footer (design note 28, schematic periphery with
+the extracted bitcell) read whole words wrong at four of
 the twenty points of row function: ff, 0 C, 1.98 V (80 bits, five words in each pattern); sf,
 0 C, 1.98 V (16); ss, 70 C, 1.62 V (8, one word); tt, 0 C, 1.62 V (8, the first word after the
 second wake). VRET there was 326 to 824 mV, far above any retention edge, and VVSS was within
