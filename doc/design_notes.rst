@@ -331,10 +331,17 @@ outputs of the 0s fell and those of the 1s never rose, and one time step of 0.37
 rise of sense enable. This is the failure of design note 14 at other points: Gear steps and
 device bypass off (design note 22) had not removed it at every point. A rerun with the signoff start-up file was needed to reproduce
 it at all: without ng_nomodcheck the kit's model check clamps a parameter (A2 above 1) and the
-same deck read every bit. The fix is in the testbench, breakpoints every 50 ps over the high
-phase of every read, the step that the access and read-path testbenches hold; it adds about
-2,900 breakpoints to the 4,800 time points of the macro transient. Scratch runs of the ss, 70 C,
-1.62 V and sf, 0 C, 1.98 V decks of that run with those breakpoints added read every bit, in
-1,350 and 1,387 s of analysis against 620 s without them (on a loaded machine), which would
-add, by estimate, 150 to 250 core-minutes to CI. It has not been run at every point, and the macro testbench
-does not carry it yet.
+same deck read every bit.
+
+The fix is in the testbench. Breakpoints every 50 ps over the high phase of every read, the step
+that the access and read-path testbenches hold, read every bit in scratch runs at the ss and sf
+points but took 1,350 and 1,387 s of analysis against 620 s, because ngspice restarts with a short
+step after each breakpoint (about four time points a breakpoint). The macro testbench now carries
+a step governor instead: a 3 GHz sine on a 1 pF capacitor, on a net of its own, gated on from 1 to
+4 ns after each read's clock edge, whose truncation error holds the steps there to 54 to 63 ps at
+most and about 40 ps across sense enable (which rises 1.5 ns after the edge at ff, 0 C, 1.98 V and
+3.05 ns at ss, 70 C, 1.62 V). With it device bypass is on again. Scratch runs of the four failing
+decks of the clean-clone run, with the signoff start-up file, read every bit in 666 to 758 s of
+analysis with six or seven runs sharing the machine, against 546 to 573 s for the unchanged decks at the
+same load; the governor alone without bypass took 763 to 775 s. The full set of points is in the
+clean-clone run of .ci/run named in the README.

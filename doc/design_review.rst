@@ -157,14 +157,15 @@ corners. The table gives each finding, its fix and what covers it.
        retention edge.
      - high
      - The testbench, not the macro: a StrongARM regenerated the wrong way inside one time step
-       that spanned sense enable (design note 14). The macro testbench uses Gear steps with
-       device bypass off (design note 22), the access and read-path testbenches a 50 ps step. The clock range (period at least 10 ns)
+       that spanned sense enable (design note 14). The macro testbench uses Gear steps and a
+       step governor that holds the steps near 50 ps from 1 to 4 ns after each read edge
+       (design note 29), the access and read-path testbenches a 50 ps step. The clock range (period at least 10 ns)
        and the wake time (first edge at least 20 ns after sleep falls) are held by the macro
        and access testbenches.
      - Row function at every corner, with errors printed by pattern and word; the macro
        testbench prints VVSS at the first edge after each wake. With the widened footer the
-       misreads came back at four of twenty points, and the row is pending on sense-phase
-       breakpoints in the macro testbench (design note 29).
+       misreads came back at four of twenty points under Gear steps alone; the step governor
+       removed them (design note 29).
    * - B4
      - A 20 ns clock failed and was set aside.
      - medium-high

@@ -21,6 +21,8 @@ prints `name = number` lines (trim_code, lowest_code, vret_mv, ...).
 """
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
 import shutil
@@ -68,6 +70,17 @@ BLEED_DEVICE = "@m.xfoot.xme.msky130_fd_pr__pfet_01v8_hvt[id]"
 SOLVED = "solved point"
 FALLBACK = "Transient op started"
 VRET_GUESS = 0.75
+
+# Shared sessions
+# The four points of a corner and the forty samples of the retention row all
+# ask for the same chip at the same conditions, so a session's tables and log
+# are kept under build/ by a hash of everything the session reads: the deck
+# itself, the header and netlist without their comments and without the
+# lines that the deck sets over them (seed, temperature, supply, mismatch
+# switch), and the array. The first run of a key holds its lock while ngspice
+# runs; the others wait for it and copy its files.
+SHARED = ROOT / "build" / "shared_sessions"
+OVERRIDDEN = re.compile(r"^\s*(\*|\.temp\b|\.param\s+(vdd|mc_mm_switch)\s*=)", re.I)
 
 
 class TrimError(Exception):
@@ -504,25 +517,14 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     path = workdir / f"{name}.sp"
     chip = chip_header(header, workdir / f"{name}_header.spice")
     path.write_text(deck(chip, Path(netlist).resolve(), conditions, codes, name, mismatch, stop))
-    # ngspice writes its notes, the transient fallback's among them, to stderr
-    # and the point markers to stdout: one unbuffered stream keeps their order.
-    if shutil.which("stdbuf") is None:
-        raise TrimError("stdbuf not found (coreutils)")
-    try:
-        run = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(path)],
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                             cwd=workdir)
-    except FileNotFoundError:
-        raise TrimError("ngspice not found") from None
+    output = run_session(path, workdir, name, session_key(path.read_text(), chip, Path(netlist).resolve()))
     log = workdir / f"{name}.log"
-    log.write_text(run.stdout)
-    if run.returncode != 0:
-        raise TrimError(f"ngspice failed ({run.returncode}), see {log}")
-    errors = [line for line in run.stdout.splitlines()
+    log.write_text(output)
+    errors = [line for line in output.splitlines()
               if re.search(r"\berror\b|doAnalyses|singular|timestep too small", line, re.I)]
     if errors:
         raise TrimError(f"ngspice reported: {errors[0]}, see {log}")
-    if "end of run" not in run.stdout:
+    if "end of run" not in output:
         raise TrimError(f"ngspice stopped before the end, see {log}")
 
     def read(index, pattern, code):
@@ -530,13 +532,62 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
         return read_table(table) if table.exists() else None
 
     points = gather(read, conditions, codes, stop)
-    for index, pattern, code in fallbacks(run.stdout):
+    for index, pattern, code in fallbacks(output):
         temp, level = conditions[index]
         if (temp, level, pattern, code) in points:
             points[(temp, level, pattern, code)].fallback = True
     if keyed:
         return points
     return {(pattern, code): value for (_, _, pattern, code), value in points.items()}
+
+
+def session_key(text, chip, netlist):
+    """Hash of a session's deck and of what it includes, paths aside."""
+    digest = hashlib.sha256()
+    digest.update(text.replace(str(chip), "<header>").replace(str(netlist), "<netlist>").encode())
+    for path in (chip, netlist):
+        kept = [line for line in Path(path).read_text().splitlines() if not OVERRIDDEN.match(line)]
+        digest.update("\n".join(kept).encode())
+    digest.update((ROOT / "spice" / "array.spice").read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def run_session(path, workdir, name, key):
+    """ngspice on one session deck, or a copy of the same session run before.
+
+    Returns the merged output; the tables are left in workdir.
+    """
+    SHARED.mkdir(parents=True, exist_ok=True)
+    store = SHARED / key
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "complete").is_file():
+            for table in store.glob(f"{name}_*_*.dat"):
+                shutil.copy(table, workdir / table.name)
+            (workdir / f"{name}.shared").write_text(f"tables and log copied from {store}\n")
+            return (store / "log").read_text()
+        # ngspice writes its notes, the transient fallback's among them, to
+        # stderr and the point markers to stdout: one unbuffered stream keeps
+        # their order.
+        if shutil.which("stdbuf") is None:
+            raise TrimError("stdbuf not found (coreutils)")
+        try:
+            run = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(path)],
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                 cwd=workdir)
+        except FileNotFoundError:
+            raise TrimError("ngspice not found") from None
+        (workdir / f"{name}.log").write_text(run.stdout)
+        if run.returncode != 0:
+            raise TrimError(f"ngspice failed ({run.returncode}), see {workdir / f'{name}.log'}")
+        if store.exists():
+            shutil.rmtree(store)
+        store.mkdir()
+        for table in workdir.glob(f"{name}_*_*.dat"):
+            shutil.copy(table, store / table.name)
+        (store / "log").write_text(run.stdout)
+        (store / "complete").write_text(f"{workdir}\n")
+        return run.stdout
 
 
 def fallbacks(log):

@@ -324,3 +324,25 @@ def test_fallback_or_negative_footer_is_unresolved():
     with pytest.raises(TrimError, match="fallback"):
         trim.decide(chip)
     assert not sample(3, "inverse", footer=-200.0).resolved
+
+
+# Shared sessions
+
+def key_of(tmp_path, header_lines, netlist_lines=("Xa a b c", ".ends")):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("\n".join(header_lines) + "\n")
+    netlist.write_text("\n".join(netlist_lines) + "\n")
+    return trim.session_key(f".include {header}\n.include {netlist}\n", header, netlist)
+
+
+def test_session_key_ignores_what_the_deck_sets_over_the_header(tmp_path):
+    base = key_of(tmp_path, [".include ss.spice", ".temp 70", ".param vdd=1.62"])
+    assert key_of(tmp_path, ["* ss temp=0 vdd=1.98", ".include ss.spice", ".temp 0",
+                             ".param vdd=1.98", ".param MC_MM_SWITCH=1"]) == base
+
+
+def test_session_key_follows_the_corner_and_the_netlist(tmp_path):
+    base = key_of(tmp_path, [".include ss.spice"])
+    assert key_of(tmp_path, [".include ff.spice"]) != base
+    assert key_of(tmp_path, [".include ss.spice"], ("Xa a b d", ".ends")) != base
+    assert key_of(tmp_path, [".include ss.spice", ".param MC_PR_SWITCH=1"]) != base
