@@ -32,8 +32,8 @@ it. A row that is not built yet is listed in signoff/pending.
      - high
      - hvt pull-ups at 0.35 um, so the array leaks mostly through its NMOS, and an eight-high
        base leg that puts code 0 below the cell's retention edge.
-     - runs/vret (VRET per code at five corners at 27 C and at 70 C); rows weakest_code,
-       retention_svnm and function (pending).
+     - runs/vret (VRET per code at five corners at 27 C and at 70 C); rows retention_svnm and
+       function; row weakest_code (pending, with the trim testbench).
    * - R3
      - trimctl's outputs fall with its supply, sleep goes low and a clock glitch writes garbage.
      - high
@@ -111,7 +111,7 @@ what the design now does about it.
        it from the retention row.
      - The search runs once per corner with a fixed-seed spread of 256 cells; that code and its
        VRET serve all 40 samples of the retention testbench.
-     - Row retention_svnm (pending, retention testbench not built).
+     - Row retention_svnm (benches/command/retention.py, one shared search per corner).
    * - 4
      - A model that misses a leakage path from VVSS passes weakest_code while the transistors
        keep every bit at code 0.
@@ -141,8 +141,8 @@ corners. The table gives each finding, its fix and what covers it.
      - A bleed of diode-connected nfet_01v8_lvt from VDD into VVSS, enabled only in sleep and
        weighted by the complement of the code, against the binary-weighted clamp of the same
        device, so VVSS follows a ratio of like stacks (design notes 17 and 23).
-     - runs/vret (five corners, 0, 27 and 70 C, both supplies, eight codes); rows function and
-       sleep_settled; retention_svnm (pending).
+     - runs/vret (five corners, 0, 27 and 70 C, both supplies, eight codes); rows function,
+       sleep_settled and retention_svnm.
    * - B2
      - The same node settled in 100 s, moved 35 mV with the stored data at fs, and rested on
        leakage that the kit's models lack.

@@ -60,15 +60,16 @@ the first cut of the bleed footer; runs/clock/run_clock.py repeats it).
 The table gives each figure against the specification's limit, with the corners and the run
 that made it. The bitcell is the extracted layout (capacitance only) in every testbench;
 the periphery, the footer and the wire loads outside the array are schematic. "CI" is
-`signoff run signoff/madkeep.toml` as `make test` calls it, on a clean clone.
+`signoff run signoff/madkeep.toml` as `make test` calls it, on a clean clone of commit
+ef61d48.
 
 | Figure | Condition | Value | Limit | Netlist | Run |
 |---|---|---|---|---|---|
 | Bits wrong, both patterns, code 7 (function_typ) | tt, 1.8 V, 27 C | 0 of 512 | 0 | extracted cell | CI |
-| Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at 16 points; 80 at ff, 0 C, 1.98 V; 16 at sf, 0 C, 1.98 V; 8 at ss, 70 C, 1.62 V; 8 at tt, 0 C, 1.62 V (unmet, pending, design note 29) | 0 | extracted cell | CI |
+| Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at every point | 0 | extracted cell | CI |
 | Trimmed code of the corner chip (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4, 3, 4, 7, 3 | | extracted cell | CI (macro_trim) |
 | VRET at the trimmed code, nominal | all 20 function points | 326 to 845 mV | | extracted cell | CI (macro_trim) |
-| VVSS at wake against its operating point (sleep_settled) | all 20 function points | 0.00 to 0.11 mV | 10 mV | extracted cell | CI |
+| VVSS at wake against its operating point (sleep_settled) | all 20 function points | 0.00 to 0.59 mV | 10 mV | extracted cell | CI |
 | VVSS at the first clock edge, 20 ns after wake | all 20 function points | 0.0 to 0.1 mV | 50 mV (own row) | extracted cell | CI |
 | VVSS within 10 mV of its operating point after sleep entry, trimmed code | five corners, 0 C, 1.62 V | 7.55 ms (ss) | 10 ms | extracted cell | runs/vret/vret.md |
 | Sleep supply current, trimmed code 4 | tt, 1.8 V, 27 C | 12.57 nA | 40 nA (stretch 15 nA) | extracted cell | CI (sleep_trim) |
@@ -81,24 +82,23 @@ the periphery, the footer and the wire loads outside the array are schematic. "C
 | VVSS bump of a whole-row write | ff, 1.98 V, 70 C | 129 mV | 150 mV (own row) | extracted cell | CI |
 | Active hold SVNM, 40 samples at each corner | five corners, 1.62 V | 470 mV | 400 mV | extracted cell | CI |
 | Hold SVNM of the drawn cell alone, nominal | five corners, 1.62 V | 504 mV (sf) | 400 mV | extracted cell | CI (signoff/bitcell.toml) |
-| Sleep SVNM at the trimmed code, worst of 0 and 70 C, 2 samples a corner | tt, ss, ff, sf, fs, 1.62 V | 102.3, 101.4, 83.7, 120.2, 169.3 mV | 60 mV (40 samples asked) | extracted cell | signoff sim runs/retention/retention.toml retention --samples 2, at 5584f81 (before the footer was widened), recorded |
+| Sleep SVNM at the trimmed code, worst of 0 and 70 C, 40 samples | tt, ss, ff, sf, fs, 1.62 V | 92.8, 91.0, 74.9, 110.8, 160.8 mV | 60 mV | extracted cell | CI (retention) |
+| The same at 1.98 V, 40 samples | tt, ss, ff, sf, fs, 1.98 V | 166.8, 167.3, 150.5, 184.4, 234.9 mV | 60 mV | extracted cell | `signoff sim signoff/madkeep.toml retention --at vdd=1.98 --samples 40 -j 6`, at ef61d48, recorded |
 | StrongARM input offset, sigma of 40 samples / noise, a .noise estimate | ss, 70 C | 19.7 mV / 4.4 mV rms | | schematic | unit testbenches, recorded |
 | Transistors in the macro | | 3,980 | 4,000 (budget) | | python3 scripts/count_devices.py |
 
-The retention row (sleep SVNM at the trimmed code's VRET, worst of 0 and 70 C, 40 samples) is
-not measured in CI. Its testbench, benches/command/retention.py, repeats the corner chip's trim
-search and VRET solves in each of its 200 runs, about 4 CPU-minutes a run, so it comes into the
-configuration with the retention model, which gives the code and VRET without the search. A
-recorded run of two samples per corner, `signoff sim runs/retention/retention.toml retention
---samples 2` (extracted cell, at commit 5584f81, before the footer was widened by one half,
-design note 28), is in the results table. VRET per code of the footer alone is in
+The retention testbench, benches/command/retention.py, takes the corner chip's code and that
+code's VRET at 0 and 70 C from the trim search and operating points of the chip, and adds the
+sample's own cell's sleep N-curves. The chip's sessions are run once a corner and shared by its
+40 samples and by the macro_trim and sleep_trim runs of the same corner (madkeep/trim.py keys
+them by a hash of the deck and of what it includes). VRET per code of the footer alone is in
 runs/vret/footer.md. The footer design run, runs/vret/vret.md (`build/venv/bin/python
 runs/vret/run_vret.py`), holds the corner chip's array and footer at five corners, 0, 27 and
 70 C, both supplies and all eight codes, with the trim, the guard, the settling transients at
 0 C, the bleed against the array's current at 70 C and the sleep current, and
 doc/vret_code.png plots its VRET against code at 27 C. It does not repeat the 60 mV sleep SVNM
-at the trimmed code at 0 and 70 C and 1.98 V: the retention run above covers 0 and 70 C at
-1.62 V only, and no run yet covers 1.98 V. Each block's shortest testbench at the
+at the trimmed code at 0 and 70 C: the retention row covers that at 1.62 V, and the recorded
+retention run at 1.98 V in the table above at the higher supply. Each block's shortest testbench at the
 crossing corners (slow and cold, fast and hot at 1.62 V, passives against transistors) is in
 runs/crossings/crossings.md. Those runs predate the present footer, which appears in them only
 awake, as a load, through the same switch.
@@ -134,14 +134,18 @@ in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the parts of the specification that are not built yet.
 
-A run of .ci/run on a clean clone of this tree (commit 62f2d25) on an 8-core, 24 GB machine
-took 73.4 minutes of wall time and 388 core-minutes (384.0 user, 4.2 system, children
+A run of .ci/run on a clean clone of this tree (commit ef61d48) on an 8-core, 24 GB machine
+took 78.2 minutes of wall time and 392 core-minutes (387.2 user, 5.2 system, children
 included), with signoff run at six parallel jobs, the number that memory allows for
 whole-macro transients of 2.8 GB, and ended SIGNOFF OPEN with every open row in
-signoff/pending. The twenty macro_trim runs take most of those core-minutes: each repeats the
-trim search of the corner chip (about 3 CPU-minutes) and a Gear transient of the whole macro
-(about 10 minutes); the planted faults add about 10 minutes of wall time.
-This is over the 200 core-minutes and 30 minutes that CI aims at.
+signoff/pending. This is over the 200 core-minutes and 30 minutes that CI aims at. The 21
+whole-macro transients (function_typ, the twenty points of function and the planted fault's
+rerun of function_typ) take about 280 of those core-minutes, 11 to 15 minutes each. A profile of
+the first 100 ns of the macro deck (ngspice `rusage all`) gives 21,808 circuit equations, about
+six Newton iterations a time point and 11 ms of device load an iteration, with the kit's body
+resistor network in every transistor; a relative tolerance of 5e-3 in place of 2e-3 cut the
+iterations by a third in that profile, which would still leave CI near 300 core-minutes, and
+was not adopted.
 
 ## 6. Layout of the project
 
