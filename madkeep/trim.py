@@ -77,7 +77,7 @@ VRET_GUESS = 0.75
 # are kept under build/ by a hash of everything the session reads: the deck
 # itself, the header and netlist without their comments and without the
 # lines that the deck sets over them (seed, temperature, supply, mismatch
-# switch), and the array. The first run of a key holds its lock while ngspice
+# switch), the array, and ngspice's start-up file. The first run of a key holds its lock while ngspice
 # runs; the others wait for it and copy its files.
 SHARED = ROOT / "build" / "shared_sessions"
 OVERRIDDEN = re.compile(r"^\s*(\*|\.temp\b|\.param\s+(vdd|mc_mm_switch)\s*=)", re.I)
@@ -517,9 +517,8 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     path = workdir / f"{name}.sp"
     chip = chip_header(header, workdir / f"{name}_header.spice")
     path.write_text(deck(chip, Path(netlist).resolve(), conditions, codes, name, mismatch, stop))
-    output = run_session(path, workdir, name, session_key(path.read_text(), chip, Path(netlist).resolve()))
+    output = run_session(path, workdir, name, session_key(path.read_text(), chip, Path(netlist).resolve(), workdir))
     log = workdir / f"{name}.log"
-    log.write_text(output)
     errors = [line for line in output.splitlines()
               if re.search(r"\berror\b|doAnalyses|singular|timestep too small", line, re.I)]
     if errors:
@@ -541,7 +540,7 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     return {(pattern, code): value for (_, _, pattern, code), value in points.items()}
 
 
-def session_key(text, chip, netlist):
+def session_key(text, chip, netlist, workdir):
     """Hash of a session's deck and of what it includes, paths aside."""
     digest = hashlib.sha256()
     digest.update(text.replace(str(chip), "<header>").replace(str(netlist), "<netlist>").encode())
@@ -549,13 +548,18 @@ def session_key(text, chip, netlist):
         kept = [line for line in Path(path).read_text().splitlines() if not OVERRIDDEN.match(line)]
         digest.update("\n".join(kept).encode())
     digest.update((ROOT / "spice" / "array.spice").read_bytes())
+    # ngspice reads .spiceinit from its working folder, or else from HOME
+    for folder in (workdir, Path.home()):
+        if (folder / ".spiceinit").is_file():
+            digest.update((folder / ".spiceinit").read_bytes())
+            break
     return digest.hexdigest()[:32]
 
 
 def run_session(path, workdir, name, key):
     """ngspice on one session deck, or a copy of the same session run before.
 
-    Returns the merged output; the tables are left in workdir.
+    Returns the merged output; the tables and the log are left in workdir.
     """
     SHARED.mkdir(parents=True, exist_ok=True)
     store = SHARED / key
@@ -565,7 +569,9 @@ def run_session(path, workdir, name, key):
             for table in store.glob(f"{name}_*_*.dat"):
                 shutil.copy(table, workdir / table.name)
             (workdir / f"{name}.shared").write_text(f"tables and log copied from {store}\n")
-            return (store / "log").read_text()
+            output = (store / "log").read_text()
+            (workdir / f"{name}.log").write_text(output)
+            return output
         # ngspice writes its notes, the transient fallback's among them, to
         # stderr and the point markers to stdout: one unbuffered stream keeps
         # their order.

@@ -51,7 +51,7 @@ def pattern_nodesets():
 
 
 def step_governor(edges):
-    """Deck lines that hold the time step under 50 ps over each read's sense phase.
+    """Deck lines that hold the time step near 50 ps over each read's sense phase.
 
     edges are the reads' rising clock edges in ns.
     """

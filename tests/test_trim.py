@@ -332,7 +332,7 @@ def key_of(tmp_path, header_lines, netlist_lines=("Xa a b c", ".ends")):
     header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
     header.write_text("\n".join(header_lines) + "\n")
     netlist.write_text("\n".join(netlist_lines) + "\n")
-    return trim.session_key(f".include {header}\n.include {netlist}\n", header, netlist)
+    return trim.session_key(f".include {header}\n.include {netlist}\n", header, netlist, tmp_path)
 
 
 def test_session_key_ignores_what_the_deck_sets_over_the_header(tmp_path):
@@ -346,3 +346,9 @@ def test_session_key_follows_the_corner_and_the_netlist(tmp_path):
     assert key_of(tmp_path, [".include ff.spice"]) != base
     assert key_of(tmp_path, [".include ss.spice"], ("Xa a b d", ".ends")) != base
     assert key_of(tmp_path, [".include ss.spice", ".param MC_PR_SWITCH=1"]) != base
+
+
+def test_session_key_follows_the_start_up_file(tmp_path):
+    base = key_of(tmp_path, [".include ss.spice"])
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert key_of(tmp_path, [".include ss.spice"]) != base
