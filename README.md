@@ -61,7 +61,7 @@ The table gives each figure against the specification's limit, with the corners 
 that made it. The bitcell is the extracted layout (capacitance only) in every testbench;
 the periphery, the footer and the wire loads outside the array are schematic. "CI" is
 `signoff run signoff/madkeep.toml` as `make test` calls it, on a clean clone of commit
-ef61d48.
+aa11342.
 
 | Figure | Condition | Value | Limit | Netlist | Run |
 |---|---|---|---|---|---|
@@ -134,17 +134,18 @@ in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the parts of the specification that are not built yet.
 
-A run of .ci/run on a clean clone of this tree (commit ef61d48) on an 8-core, 24 GB machine
-took 78.2 minutes of wall time and 392 core-minutes (387.2 user, 5.2 system, children
+A run of .ci/run on a clean clone of this tree (commit aa11342) on an 8-core, 24 GB machine
+took 68.3 minutes of wall time and 339 core-minutes (334.1 user, 5.1 system, children
 included), with signoff run at six parallel jobs, the number that memory allows for
 whole-macro transients of 2.8 GB, and ended SIGNOFF OPEN with every open row in
-signoff/pending. This is over the 200 core-minutes and 30 minutes that CI aims at. The 21
+signoff/pending. This is over the 200 core-minutes and 30 minutes that CI aims at. The 22
 whole-macro transients (function_typ, the twenty points of function and the planted fault's
-rerun of function_typ) take about 280 of those core-minutes, 11 to 15 minutes each. A profile of
+rerun of function_typ) take about 230 of those core-minutes, 9.4 to 11.7 minutes of analysis
+each. A profile of
 the first 100 ns of the macro deck (ngspice `rusage all`) gives 21,808 circuit equations, about
 six Newton iterations a time point and 11 ms of device load an iteration, with the kit's body
 resistor network in every transistor; a relative tolerance of 5e-3 in place of 2e-3 cut the
-iterations by a third in that profile, which would still leave CI near 300 core-minutes, and
+iterations by a third in that profile, which would still leave CI near 270 core-minutes, and
 was not adopted.
 
 ## 6. Layout of the project
