@@ -15,19 +15,21 @@ its stored value, v(q) - v(qb) has the stored sign and at least half of VRET.
 A cell that has lost bistability has only one solution, which is either the
 other state or a point near the middle of VRET.
 
-    python3 -m madkeep.trim [--nominal]
+The trimmed code of each corner chip is committed in madkeep/trim_table.toml,
+which runs/vret/trim_table.py generates with the full search below.
+
+    python3 -m madkeep.trim [--nominal] [--full]
 
 prints `name = number` lines (trim_code, lowest_code, vret_mv, ...).
 """
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,12 +48,16 @@ CHIP_SEED = 1
 TRIM_TEMP = 27
 TRIM_VDD = 1.62
 
+# Trim table of the corner chips, committed with its generator
+TABLE = ROOT / "madkeep" / "trim_table.toml"
+
 # Guard
-# VRET at code 7 must exceed VRET at the lowest keeping code by GUARD_MV. The
-# binary legs give uneven VRET steps, so trimctl holds the guard as a table of
-# codes, one entry for each lowest keeping code, taken from the design run.
+# VRET at the trimmed code must exceed VRET at the lowest keeping code by
+# GUARD_MV. The binary legs give uneven VRET steps, so trimctl holds the guard
+# as a table of codes, one entry for each lowest keeping code, checked against
+# the committed trim table. A guarded code above 7 clips and raises the flag.
 GUARD_MV = 80
-GUARD_CODES = (2, 2, 2, 2, 2, 2, 1, 0)
+GUARD_CODES = (2, 2, 2, 2, 2, 2, 1, 1)
 
 # Solution checks
 KEEP_FRACTION = 0.5
@@ -70,18 +76,6 @@ BLEED_DEVICE = "@m.xfoot.xme.msky130_fd_pr__pfet_01v8_hvt[id]"
 SOLVED = "solved point"
 FALLBACK = "Transient op started"
 VRET_GUESS = 0.75
-
-# Shared sessions
-# The four points of a corner and the forty samples of the retention row all
-# ask for the same chip at the same conditions, so a session's tables and log
-# are kept under build/ by a hash of everything the session reads: the deck
-# itself, the header and netlist without their comments and without the
-# lines that the deck sets over them (seed, temperature, supply, mismatch
-# switch), the array, and ngspice's start-up file. The first run of a key holds its lock while ngspice
-# runs; the others wait for it and copy its files.
-SHARED = ROOT / "build" / "shared_sessions"
-OVERRIDDEN = re.compile(r"^\s*(\*|\.temp\b|\.param\s+(vdd|mc_mm_switch)\s*=)", re.I)
-
 
 class TrimError(Exception):
     pass
@@ -145,6 +139,11 @@ def lost_count(pattern):
     return lines
 
 
+def chip_lines(mismatch=True):
+    """Lines that make the corner chip of a header stripped of its seed."""
+    return [f".param MC_MM_SWITCH={int(bool(mismatch))}", f".option seed={CHIP_SEED}"]
+
+
 def point_file(name, index, pattern, code):
     return f"{name}_{index}_{pattern}_{code}.dat"
 
@@ -168,8 +167,7 @@ def deck(header, netlist, conditions, codes, name="trim", mismatch=True, stop=Tr
         f".include {ROOT}/spice/array.spice",
         "",
         "* Corner chip and first condition, after the header so that they win",
-        f".param MC_MM_SWITCH={int(bool(mismatch))}",
-        f".option seed={CHIP_SEED}",
+        *chip_lines(mismatch),
         f".temp {conditions[0][0]}",
         f".param vdd={vdd}",
         ".param flip=0",
@@ -188,9 +186,13 @@ def deck(header, netlist, conditions, codes, name="trim", mismatch=True, stop=Tr
         "Vss    vss    0      0",
         "Vfss   fss    0      0",
         "Vact   act    0      0",
+        "",
+        "* Mismatch draws follow the order in which instances are expanded. The",
+        "* footer comes first, as in the top-level netlist, so that the footer alone",
+        "* and the whole macro draw the same devices as this chip.",
+        "Xfoot  vvss act trim0 trim1 trim2 fdd fss footer",
         "Xarray " + bitlines + " " + rows + " vdd vvssa vss array",
         "Varr   vvssa  vvss   0",
-        "Xfoot  vvss act trim0 trim1 trim2 fdd fss footer",
         "",
         "* Trim pins",
         "* One code source drives the three pins through their register's output",
@@ -517,7 +519,7 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     path = workdir / f"{name}.sp"
     chip = chip_header(header, workdir / f"{name}_header.spice")
     path.write_text(deck(chip, Path(netlist).resolve(), conditions, codes, name, mismatch, stop))
-    output = run_session(path, workdir, name, session_key(path.read_text(), chip, Path(netlist).resolve(), workdir))
+    output = ngspice(path, workdir, name)
     log = workdir / f"{name}.log"
     errors = [line for line in output.splitlines()
               if re.search(r"\berror\b|doAnalyses|singular|timestep too small", line, re.I)]
@@ -540,60 +542,23 @@ def solve(header=None, netlist=None, temp=TRIM_TEMP, vdd=TRIM_VDD, codes=CODES,
     return {(pattern, code): value for (_, _, pattern, code), value in points.items()}
 
 
-def session_key(text, chip, netlist, workdir):
-    """Hash of a session's deck and of what it includes, paths aside."""
-    digest = hashlib.sha256()
-    digest.update(text.replace(str(chip), "<header>").replace(str(netlist), "<netlist>").encode())
-    for path in (chip, netlist):
-        kept = [line for line in Path(path).read_text().splitlines() if not OVERRIDDEN.match(line)]
-        digest.update("\n".join(kept).encode())
-    digest.update((ROOT / "spice" / "array.spice").read_bytes())
-    # ngspice reads .spiceinit from its working folder, or else from HOME
-    for folder in (workdir, Path.home()):
-        if (folder / ".spiceinit").is_file():
-            digest.update((folder / ".spiceinit").read_bytes())
-            break
-    return digest.hexdigest()[:32]
-
-
-def run_session(path, workdir, name, key):
-    """ngspice on one session deck, or a copy of the same session run before.
-
-    Returns the merged output; the tables and the log are left in workdir.
-    """
-    SHARED.mkdir(parents=True, exist_ok=True)
-    store = SHARED / key
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "complete").is_file():
-            for table in store.glob(f"{name}_*_*.dat"):
-                shutil.copy(table, workdir / table.name)
-            (workdir / f"{name}.shared").write_text(f"tables and log copied from {store}\n")
-            output = (store / "log").read_text()
-            (workdir / f"{name}.log").write_text(output)
-            return output
-        # ngspice writes its notes, the transient fallback's among them, to
-        # stderr and the point markers to stdout: one unbuffered stream keeps
-        # their order.
-        if shutil.which("stdbuf") is None:
-            raise TrimError("stdbuf not found (coreutils)")
-        try:
-            run = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(path)],
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                 cwd=workdir)
-        except FileNotFoundError:
-            raise TrimError("ngspice not found") from None
-        (workdir / f"{name}.log").write_text(run.stdout)
-        if run.returncode != 0:
-            raise TrimError(f"ngspice failed ({run.returncode}), see {workdir / f'{name}.log'}")
-        if store.exists():
-            shutil.rmtree(store)
-        store.mkdir()
-        for table in workdir.glob(f"{name}_*_*.dat"):
-            shutil.copy(table, store / table.name)
-        (store / "log").write_text(run.stdout)
-        (store / "complete").write_text(f"{workdir}\n")
-        return run.stdout
+def ngspice(path, workdir, name):
+    """ngspice on one deck in workdir; returns the merged output, also left in the log."""
+    # ngspice writes its notes, the transient fallback's among them, to stderr
+    # and the point markers to stdout: one unbuffered stream keeps their order.
+    if shutil.which("stdbuf") is None:
+        raise TrimError("stdbuf not found (coreutils)")
+    try:
+        run = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(path)],
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                             cwd=workdir)
+    except FileNotFoundError:
+        raise TrimError("ngspice not found") from None
+    log = workdir / f"{name}.log"
+    log.write_text(run.stdout)
+    if run.returncode != 0:
+        raise TrimError(f"ngspice failed ({run.returncode}), see {log}")
+    return run.stdout
 
 
 def fallbacks(log):
@@ -628,10 +593,149 @@ def chip_header(header, path):
     return Path(path).resolve()
 
 
-def search(header=None, netlist=None, workdir=None, mismatch=True):
-    """The corner chip's trim as trimctl finds it, at 27 C and 1.62 V."""
+def footer_deck(header, netlist, temps, vdd, code, chip):
+    """Footer alone asleep at one code, one operating point per temperature."""
+    lines = [
+        f"madkeep trim: footer alone asleep at code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        *(["* Corner chip, after the header so that it wins", *chip_lines()] if chip else []),
+        f".temp {temps[0]}",
+        f".param vdd={vdd}",
+        ".options gmin=1e-18 abstol=1e-16 itl1=500",
+        "",
+        "* Supplies and trim pins as in the chip's session",
+        "Vfdd   fdd    0      {vdd}",
+        "Vfss   fss    0      0",
+        "Vact   act    0      0",
+    ]
+    for bit in range(3):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"Vt{bit}    tsrc{bit}  0      {level}", f"Rt{bit}    tsrc{bit}  trim{bit}  10k"]
+    lines += ["Xfoot  vvss act trim0 trim1 trim2 fdd fss footer", "",
+              f".nodeset v(vvss)={{vdd-{VRET_GUESS}}}", *footer_nodesets(netlist), "",
+              ".control", "set num_threads=1"]
+    for index, temp in enumerate(temps):
+        if index:
+            lines.append(f"option temp={temp}")
+        lines += ["op", f'echo "{SOLVED} {index} footer {code}"',
+                  "let vret = v(fdd) - v(vvss)", f'echo "footer_vret_{index} = $&vret"']
+    lines += ['echo "end of run"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def footer_vret(header=None, netlist=None, temps=(TRIM_TEMP,), vdd=TRIM_VDD, code=7,
+                workdir=None, name="footer", chip=False):
+    """VRET in V of the footer alone asleep at one code, keyed by temperature.
+
+    With chip set the footer is the corner chip's (the header's seed replaced
+    by CHIP_SEED, mismatch on); otherwise it is the header's own sample.
+    """
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    if not header or not netlist:
+        raise TrimError("no header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise TrimError(f"{path}: not found")
+    temps = [float(temp) for temp in temps]
+    workdir.mkdir(parents=True, exist_ok=True)
+    if chip:
+        header = chip_header(header, workdir / f"{name}_header.spice")
+    path = workdir / f"{name}.sp"
+    path.write_text(footer_deck(Path(header).resolve(), Path(netlist).resolve(), temps, vdd,
+                                code, chip))
+    output = ngspice(path, workdir, name)
+    log = workdir / f"{name}.log"
+    errors = [line for line in output.splitlines()
+              if re.search(r"\berror\b|doAnalyses|singular|timestep too small", line, re.I)]
+    if errors:
+        raise TrimError(f"ngspice reported: {errors[0]}, see {log}")
+    if "end of run" not in output:
+        raise TrimError(f"ngspice stopped before the end, see {log}")
+    fell = fallbacks(output)
+    if fell:
+        raise TrimError(f"footer alone at {temps[fell[0][0]]:g} C came from ngspice's "
+                        f"transient fallback, see {log}")
+    values = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"footer_vret_(\d+) = (\S+)", line.strip())
+        if match:
+            values[temps[int(match.group(1))]] = float(match.group(2))
+    if sorted(values) != sorted(temps):
+        raise TrimError(f"footer alone: no VRET for every temperature, see {log}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Entry:
+    """One corner chip of the trim table; VRET in mV and bits lost, by code."""
+    code: int
+    lowest: int
+    clipped: bool
+    vret_mv: tuple
+    lost: tuple
+
+
+def read_trim_table(path=TABLE):
+    """Corner chips of the committed trim table, checked for form."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise TrimError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TrimError(f"{path}: {error}") from None
+    for key in ("generator", "commit"):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise TrimError(f"{path}: no {key}")
+    if data.get("changed"):
+        raise TrimError(f"{path}: generated from uncommitted inputs {data['changed']}")
+    chips = data.get("corner")
+    if not isinstance(chips, dict) or not chips:
+        raise TrimError(f"{path}: no corner table")
+    entries = {}
+    for corner, row in chips.items():
+        try:
+            entry = Entry(code=row["code"], lowest=row["lowest"], clipped=row["clipped"],
+                          vret_mv=tuple(row["vret_mv"]), lost=tuple(row["lost"]))
+        except (KeyError, TypeError) as error:
+            raise TrimError(f"{path}: corner {corner}: missing or garbled {error}") from None
+        numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                      for value in entry.vret_mv)
+        counts = all(isinstance(value, int) and not isinstance(value, bool) and value >= 0
+                     for value in entry.lost)
+        if not (isinstance(entry.code, int) and entry.code in CODES
+                and isinstance(entry.lowest, int) and 0 <= entry.lowest <= 8
+                and isinstance(entry.clipped, bool)
+                and len(entry.vret_mv) == len(CODES) and numbers
+                and len(entry.lost) == len(CODES) and counts):
+            raise TrimError(f"{path}: corner {corner}: garbled entry")
+        entries[corner] = entry
+    return entries
+
+
+def table_entry(corner, path=TABLE):
+    """The corner chip's entry of the trim table."""
+    entries = read_trim_table(path)
+    if corner not in entries:
+        raise TrimError(f"{path}: no entry for corner '{corner}'")
+    return entries[corner]
+
+
+def search(header=None, netlist=None, workdir=None, mismatch=True, full=False):
+    """The corner chip's trim as trimctl finds it, at 27 C and 1.62 V.
+
+    With full set every code of both patterns is solved, so that VRET and the
+    bits lost are known at every code.
+    """
     return decide(solve(header, netlist, TRIM_TEMP, TRIM_VDD, CODES, workdir,
-                        mismatch=mismatch, stop=True))
+                        mismatch=mismatch, stop=not full))
 
 
 def report(result):
@@ -649,7 +753,7 @@ def report(result):
         both = [result.points[(pattern, code)] for pattern in PATTERNS
                 if (pattern, code) in result.points]
         lines += [
-            f"vret_c{code}_mv = {1e3 * min(p.vret for p in both):.1f}",
+            f"vret_c{code}_mv = {1e3 * min(p.vret for p in both):.2f}",
             f"lost_c{code} = {sum(len(p.lost) for p in both)}",
             f"footer_c{code}_pa = {max(p.footer_pa for p in both):.4g}",
             f"bleed_c{code}_pa = {max(p.bleed_pa for p in both):.4g}",
@@ -661,9 +765,10 @@ def report(result):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m madkeep.trim")
     parser.add_argument("--nominal", action="store_true", help="no mismatch")
+    parser.add_argument("--full", action="store_true", help="every code of both patterns")
     options = parser.parse_args(arguments)
     try:
-        result = search(mismatch=not options.nominal)
+        result = search(mismatch=not options.nominal, full=options.full)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

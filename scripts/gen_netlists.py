@@ -98,6 +98,13 @@ def top_netlist():
     out = [HEADER.format(name="madkeep.spice", what="256-bit retention SRAM macro, top level"), ""]
     out.append(wrap([".subckt", "madkeep", *ports]))
     out.append("")
+    out.append("* Sleep footer and array")
+    out.append("* Mismatch draws follow the order in which instances are expanded, so the")
+    out.append("* footer and the array come first, in the order of the trim search's chip.")
+    out.append("Xfoot vvss act trim0 trim1 trim2 vdd vss footer")
+    array_ports = [*bus("bl", COLS), *(row_ports(r) for r in range(ROWS)), "vdd", "vvss", "vss"]
+    out.append(wrap(["Xarr", *" ".join(array_ports).split(), "array"]))
+    out.append("")
     out.append("* Control, registers and replica timing")
     ctrl_ports = ["clk", *bus("a", 4), *bus("d", COLS), "we", "sleep", *bus("ra", 4), *bus("dq", COLS),
                   "wphb", "aphb", "rphb", "slp", "pchb", "wen", "sae", "act",
@@ -112,17 +119,10 @@ def top_netlist():
     for r in range(ROWS):
         out.append(f"Xrow{r} pl{r % 4} ph{r // 4} wphb aphb rphb act {row_ports(r)} vdd vss rowdrv")
     out.append("")
-    out.append("* Array")
-    array_ports = [*bus("bl", COLS), *(row_ports(r) for r in range(ROWS)), "vdd", "vvss", "vss"]
-    out.append(wrap(["Xarr", *" ".join(array_ports).split(), "array"]))
-    out.append("")
     out.append("* Columns and sense amplifiers")
     for c in range(COLS):
         out.append(f"Xcol{c} bl{c} pchb wen dq{c} vdd vss colper")
         out.append(f"Xsa{c} bl{c} vref sae q{c} slp vdd vss sa")
-    out.append("")
-    out.append("* Sleep footer")
-    out.append("Xfoot vvss act trim0 trim1 trim2 vdd vss footer")
     out.append("")
     out.append(f"* Wire loads: decode lines {DECODE_FF_PER_LINE:.1f} fF, column controls "
                f"{PERIPHERY_FF_PER_LINE:.1f} fF")

@@ -326,29 +326,109 @@ def test_fallback_or_negative_footer_is_unresolved():
     assert not sample(3, "inverse", footer=-200.0).resolved
 
 
-# Shared sessions
+# Trim table
 
-def key_of(tmp_path, header_lines, netlist_lines=("Xa a b c", ".ends")):
-    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
-    header.write_text("\n".join(header_lines) + "\n")
-    netlist.write_text("\n".join(netlist_lines) + "\n")
-    return trim.session_key(f".include {header}\n.include {netlist}\n", header, netlist, tmp_path)
+TABLE_TEXT = """\
+generator = "runs/vret/trim_table.py"
+commit    = "0123456789abcdef0123456789abcdef01234567"
+changed   = []
 
-
-def test_session_key_ignores_what_the_deck_sets_over_the_header(tmp_path):
-    base = key_of(tmp_path, [".include ss.spice", ".temp 70", ".param vdd=1.62"])
-    assert key_of(tmp_path, ["* ss temp=0 vdd=1.98", ".include ss.spice", ".temp 0",
-                             ".param vdd=1.98", ".param MC_MM_SWITCH=1"]) == base
-
-
-def test_session_key_follows_the_corner_and_the_netlist(tmp_path):
-    base = key_of(tmp_path, [".include ss.spice"])
-    assert key_of(tmp_path, [".include ff.spice"]) != base
-    assert key_of(tmp_path, [".include ss.spice"], ("Xa a b d", ".ends")) != base
-    assert key_of(tmp_path, [".include ss.spice", ".param MC_PR_SWITCH=1"]) != base
+[corner.tt]
+code    = 4
+lowest  = 2
+clipped = false
+vret_mv = [90.0, 230.0, 310.0, 370.0, 430.0, 480.0, 560.0, 690.0]
+lost    = [40, 3, 0, 0, 0, 0, 0, 0]
+"""
 
 
-def test_session_key_follows_the_start_up_file(tmp_path):
-    base = key_of(tmp_path, [".include ss.spice"])
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    assert key_of(tmp_path, [".include ss.spice"]) != base
+def test_table_gives_the_corner_entry(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(TABLE_TEXT)
+    entry = trim.table_entry("tt", path)
+    assert (entry.code, entry.lowest, entry.clipped) == (4, 2, False)
+    assert entry.vret_mv[7] == 690.0 and entry.lost[0] == 40
+
+
+def test_missing_trim_table_fails(tmp_path):
+    with pytest.raises(TrimError, match="cannot read"):
+        trim.read_trim_table(tmp_path / "none.toml")
+
+
+def test_table_without_the_corner_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(TABLE_TEXT)
+    with pytest.raises(TrimError, match="no entry for corner 'sf'"):
+        trim.table_entry("sf", path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("code    = 4", "code    = 4.5", "garbled"),
+    ("code    = 4", "code    = 9", "garbled"),
+    ("clipped = false", "clipped = 0", "garbled"),
+    ("lost    = [40, 3, 0, 0, 0, 0, 0, 0]", "lost    = [40, 3, 0]", "garbled"),
+    ("690.0]", '"690"]', "garbled"),
+    ("lowest  = 2\n", "", "missing or garbled"),
+    ("changed   = []", 'changed   = ["spice/footer.spice"]', "uncommitted"),
+    ('commit    = "0123456789abcdef0123456789abcdef01234567"\n', "", "no commit"),
+    ("[corner.tt]", "[corner.tt", "line"),
+])
+def test_garbled_trim_table_fails(tmp_path, old, new, message):
+    path = tmp_path / "table.toml"
+    assert old in TABLE_TEXT
+    path.write_text(TABLE_TEXT.replace(old, new))
+    with pytest.raises(TrimError, match=message):
+        trim.read_trim_table(path)
+
+
+# Committed table
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+def test_committed_table_covers_every_corner():
+    assert sorted(trim.read_trim_table()) == sorted(CORNERS)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_guard_meets_its_margin_or_clips(corner):
+    vret = trim.table_entry(corner).vret_mv
+    for lowest, step in enumerate(trim.GUARD_CODES):
+        target = lowest + step
+        assert target > 7 or vret[target] - vret[lowest] >= trim.GUARD_MV, (
+            f"{corner}: lowest keeping code {lowest} guarded to {target} gains "
+            f"{vret[target] - vret[lowest]:.1f} mV")
+
+
+def test_lowest_keeping_code_7_clips():
+    assert trim.guarded(7) == (7, True)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_codes_follow_the_lost_bits_and_the_guard(corner):
+    entry = trim.table_entry(corner)
+    keeps = {code: entry.lost[code] == 0 for code in trim.CODES}
+    assert entry.lowest == trim.lowest_keeping(keeps)
+    assert (entry.code, entry.clipped) == trim.guarded(entry.lowest)
+
+
+# Footer alone
+
+def test_footer_deck_draws_the_chip_only_when_asked(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt footer vvss act trim0 trim1 trim2 vdd vss\n"
+                       "Xa vvss bt1 ba1 vss sky130_fd_pr__nfet_01v8_lvt\n.ends footer\n")
+    chip = trim.footer_deck("h.spice", netlist, [0.0, 70.0], 1.62, 5, chip=True)
+    sample = trim.footer_deck("h.spice", netlist, [0.0, 70.0], 1.62, 5, chip=False)
+    assert f".option seed={trim.CHIP_SEED}" in chip and ".param MC_MM_SWITCH=1" in chip
+    assert "seed" not in sample and "MC_MM_SWITCH" not in sample
+    assert "Vt0    tsrc0  0      {vdd}" in chip and "Vt1    tsrc1  0      0" in chip
+    assert chip.count("\nop\n") == 2 and "option temp=70.0" in chip
+
+
+def test_chip_deck_expands_the_footer_before_the_array(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt footer vvss act trim0 trim1 trim2 vdd vss\n.ends footer\n")
+    text = trim.deck("h.spice", netlist, [(27, 1.62)], trim.CODES)
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith(("X", "x"))]
+    assert instances == ["Xfoot", "Xarray"]
