@@ -98,15 +98,16 @@ def main():
     header, netlist, directory = settings["header"], settings["netlist"], Path(settings["directory"])
 
     # The corner chip's code, never re-trimmed for the sample
-    chip = trim.search(header, netlist, directory)
-    print(f"trim_code = {chip.code}")
+    code = trim.table_entry(settings["corner"]).code
+    print(f"trim_code = {code}")
 
-    # That code's VRET on the chip at each temperature
+    # VRET of the sample's own footer alone at that code
+    vrets = trim.footer_vret(header, netlist, TEMPERATURES, settings["vdd"], code,
+                             workdir=directory, name="footer")
+
     results = {}
     for temp in TEMPERATURES:
-        points = trim.solve(header, netlist, temp, settings["vdd"], codes=(chip.code,),
-                            workdir=directory, name=f"vret_{temp}c")
-        vret = min(points[(pattern, chip.code)].vret for pattern in trim.PATTERNS)
+        vret = vrets[float(temp)]
         folder = directory / f"ncurve_{temp}c"
         for side in ncurve.SIDES:
             for setting, stepping in SETTINGS.items():

@@ -17,14 +17,13 @@ def main():
     settings = bench.environment()
     header, netlist, directory = settings["header"], settings["netlist"], settings["directory"]
 
-    # Code of the corner chip, as trimctl finds it at 27 C and 1.62 V
-    chip = trim.search(header, netlist, directory)
+    code = trim.table_entry(settings["corner"]).code
 
-    # Settled sleep of the whole macro at that code, at the row's condition
-    text = bench.render(DECK.read_text(), header, netlist, {"code": chip.code})
+    # Settled sleep of the whole macro at the corner chip's code
+    text = bench.render(DECK.read_text(), header, netlist, {"code": code})
     values = bench.figures(bench.run(text, directory, "sleep"), REQUIRED)
 
-    print(f"trim_code = {chip.code}")
+    print(f"trim_code = {code}")
     for name in REQUIRED:
         print(f"{name} = {values[name]:.4g}")
     return 0
