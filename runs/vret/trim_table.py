@@ -52,8 +52,11 @@ def config():
 
 def simulate(corner):
     out = WORK / corner
+    # The header at the search's own condition, as the trim testbench gets it:
+    # the header's temperature moves VRET by tens of microvolts even under the
+    # deck's own .temp.
     command = ["signoff", "sim", str(CONFIG), "trim_table", "--corner", corner, "--samples", "0",
-               "--out", str(out)]
+               "--at", f"vdd={trim.TRIM_VDD}", "--at", f"temp={trim.TRIM_TEMP}", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (WORK / f"{corner}.log").write_text(result.stdout + result.stderr)
     logs = list((ROOT / out).rglob("command.log"))
