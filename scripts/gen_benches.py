@@ -231,7 +231,7 @@ def macro_deck(period=PERIOD_NS, wake=WAKE_NS, sleep_ms=SLEEP_MS, inputs=None):
         "* Next-stage loads",
         *(f"Cq{c} q{c} 0 20f" for c in range(COLS)),
         "",
-        "* Inputs and step governor",
+        "* Starting state, inputs and step governor",
         *stimulus,
         "",
         ".control",
