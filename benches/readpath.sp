@@ -193,11 +193,24 @@ Cg_sae sae 0 60f
 .ic v(xsa0.hold)={vdd} v(xsa0.holdb)=0
 .ic v(xsa1.hold)=0 v(xsa1.holdb)={vdd}
 
+* ------------------------------------------------------------------------------
+* Step governor
+* ------------------------------------------------------------------------------
+
+* A sine on a capacitor of its own, gated to 4 ns from each rising
+* clock edge, holds the step near 50 ps across sense enable, where a longer
+* step lets the StrongARM regenerate inside it. Elsewhere the truncation error
+* sets the step.
+Vgate gate 0 pwl(0 0 2.1n 0 2.2n 1 6.2n 1 6.3n 0 22.1n 0 22.2n 1 26.2n 1 26.3n 0)
+Bgov  gov  0 V = v(gate) * sin(6.283185307 * 5e9 * time)
+Cgov  gov  0 1p
+
 .control
 set num_threads=1
 
-* Tolerance as in the macro testbench, to keep a run near 10 s of CPU
-option reltol=2e-3
+* Tolerance as in the macro testbench. Direct Newton fails from the stored
+* states and the operating point ends in gmin stepping, so it starts there.
+option reltol=2e-3 noopiter
 save v(vdd) v(sae) v(vref) v(bl0) v(bl1) v(q0) v(q1) v(ras_a_far) v(ras_b_far)
 let vrail = @vdd[dc]
 set rail = "$&vrail"
@@ -206,9 +219,8 @@ set rail = "$&vrail"
 * Nominal vref, rows a then b
 * ------------------------------------------------------------------------------
 
-* A step above 50 ps lets the StrongARM regenerate inside one time step, and
-* at ff that has read 1 as 0 with 0.4 V on the inputs.
-tran 10p 30n 0 50p
+* Steps of 0.5 ns between the reads moved the second read's swing by 6 mV.
+tran 10p 30n 0 0.2n
 let vhalf = vrail / 2
 
 * Sense enable against the far end of each read select
@@ -267,7 +279,7 @@ echo "ras_to_sae_ns = $&delay_ns"
 foreach drop 0.5 0.3
   let vsrc = $rail - $drop
   alter Vref dc = $&vsrc
-  tran 10p 12n 0 50p
+  tran 10p 12n 0 0.5n
   let vhalf = vrail / 2
   meas tran bl0a find v(bl0) when v(sae)=vhalf rise=1
   meas tran bl1a find v(bl1) when v(sae)=vhalf rise=1

@@ -10,23 +10,26 @@ madkeep sleep_pattern: settled VVSS of the sleeping macro against the stored dat
 * VVSS into a bitline past the clamp, and VVSS must not depend on the data.
 * Each run starts awake with the fill from the nodesets, sleeps at 10 ns and
 * is held for 20 ms, twice the settling time of the footer; VVSS at the end
-* is its settled value.
+* is its settled value. The step is left to the truncation error up to
+* 200 us, because VVSS moves by microvolts over each late step. The settled
+* value is taken at the end, not as the largest, because VVSS can overshoot
+* by millivolts on its way there.
 .control
 save v(xdut.vvss)
 alterparam fill=0
 reset
-tran 1n 20m 0 10u
-let x = vecmax(v(xdut.vvss))
+tran 1n 20m 0 200u
+meas tran x find v(xdut.vvss) at=20m
 set vzeros = "$&x"
 alterparam fill=1
 reset
-tran 1n 20m 0 10u
-let x = vecmax(v(xdut.vvss))
+tran 1n 20m 0 200u
+meas tran x find v(xdut.vvss) at=20m
 set vones = "$&x"
 alterparam fill=-1
 reset
-tran 1n 20m 0 10u
-let x = vecmax(v(xdut.vvss))
+tran 1n 20m 0 200u
+meas tran x find v(xdut.vvss) at=20m
 set vchecker = "$&x"
 
 let vmax = $vzeros

@@ -130,9 +130,18 @@ Xo15 bl 0 vdd 0 vdd 0 vdd vvss 0 bitcell
 .ic v(xr14.q)={vdd} v(xr14.qx)={vdd} v(xr14.qb)=0
 .ic v(xr15.q)={vdd} v(xr15.qx)={vdd} v(xr15.qb)=0
 
+* Step governor
+* The VVSS peak of a row write lasts about 20 ps within 10 mV of its top, so
+* a sine on a capacitor of its own, gated to each write from the word-line
+* rise to well past its completion, holds the step near 6 ps there. Elsewhere
+* the truncation error sets the step.
+Vgate gate 0 pwl(0 0 4.9n 0 5n 1 7.5n 1 7.6n 0 24.9n 0 25n 1 27.5n 1 27.6n 0)
+Bgov  gov  0 V = v(gate) * sin(6.283185307 * 14e9 * time)
+Cgov  gov  0 1p
+
 .control
 save v(vdd) v(wlf) v(xcell.q) v(xcell.qb) v(vvssc)
-tran 0.01n 40n
+tran 0.01n 40n 0 0.2n
 let vdd = v(vdd)[0]
 let vhalf = 0.5 * vdd
 let vlow = 0.1 * vdd
