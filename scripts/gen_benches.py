@@ -168,7 +168,7 @@ def macro_inputs(period=PERIOD_NS, wake=WAKE_NS, sleep_ms=SLEEP_MS):
     waves, _, _, _ = macro_schedule(period, wake, sleep_ms)
     out = [
         "* " + "-" * 78,
-        "* macro_inputs.spice  pins, starting state and step governor of the macro testbench",
+        "* macro_inputs.spice  pins, starting state and step governor for macro.sp",
         "* " + "-" * 78,
         GENERATED,
         *macro_nodesets(),
