@@ -26,6 +26,12 @@ import numpy as np
 SIDES = {"q": "ncurve_q.dat", "qb": "ncurve_qb.dat"}
 STABLE_TOLERANCE = 1e-3
 
+# Isolated points
+# A sweep point that a solver fallback left off the curve lies orders of
+# magnitude away from both neighbours; a smooth curve's middle point departs
+# from its neighbours' mean by far less than their span.
+ISOLATED_FACTOR = 100
+
 
 class CurveError(Exception):
     pass
@@ -112,6 +118,15 @@ def crossings(voltage, current, relative=STABLE_TOLERANCE):
     if significant[-1] < len(current) - 1:
         found.append((voltage[-1], -np.sign(current[significant[-1]])))
     return found
+
+
+def isolated_points(current, factor=ISOLATED_FACTOR):
+    """Indices of inner samples far off the line through both neighbours."""
+    current = np.asarray(current, dtype=float)
+    left, middle, right = current[:-2], current[1:-1], current[2:]
+    span = np.abs(right - left) + np.abs(left) + np.abs(right)
+    departure = np.abs(middle - 0.5 * (left + right))
+    return np.flatnonzero(departure > factor * span) + 1
 
 
 def margins(voltage, current, relative=STABLE_TOLERANCE):

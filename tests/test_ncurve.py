@@ -236,3 +236,13 @@ def test_lopsided_lobes_need_the_small_tolerance():
     found = ncurve.margins(voltage, current, relative=1e-6)
     assert found.svnm_mv == pytest.approx(100.0, abs=2)
     assert found.wtv_mv == pytest.approx(280.0, abs=2)
+
+
+def test_isolated_point_found_in_both_signs():
+    voltage = np.linspace(0.0, 1.8, 361)
+    current = 1e-6 * voltage * (voltage - 0.6) * (voltage - 1.8)
+    assert ncurve.isolated_points(current).size == 0
+    for spike in (1e-3, -1e-3):
+        bent = current.copy()
+        bent[100] = spike
+        assert list(ncurve.isolated_points(bent)) == [100]

@@ -22,7 +22,8 @@ AGREE_MV = 1.0   # largest difference of the two settings where both give a curv
 # solution at ss, 0 C, and the transient continuation alone left them at sf,
 # 0 C and fs, 70 C; either gave smooth curves elsewhere and agreed within 1 mV
 # where both did (design note 26). A side takes every setting whose curve has
-# one or three crossings, and fails if none has or if they disagree.
+# no isolated point and one or three crossings, and fails if none has or if
+# they disagree (design note 35).
 SETTINGS = {"stepping": "", "direct": "gminsteps=0 srcsteps=0"}
 
 DECK = """madkeep retention: sleep N-curves of one cell at {temp} C, VRET {vret:.4f} V
@@ -68,12 +69,17 @@ wrdata ncurve_{side}_{setting}.dat iin
 def side_svnm(directory, side):
     """SVNM of one side in mV from both solver settings.
 
-    A setting whose curve does not cross zero once or three times failed; where
-    both succeed they must agree.
+    A setting whose curve has an isolated point, or does not cross zero once or
+    three times, failed; where both succeed they must agree.
     """
     found = {}
     for setting in SETTINGS:
         voltage, current = ncurve.read_curve(Path(directory) / f"ncurve_{side}_{setting}.dat")
+        isolated = ncurve.isolated_points(current)
+        if isolated.size:
+            print(f"# side {side}, {setting}: no solution at {voltage[isolated[0]]:.5f} V, "
+                  "curve dropped")
+            continue
         count = len(ncurve.crossings(voltage, current, RELATIVE))
         if count == 1:
             found[setting] = 0.0
