@@ -2,8 +2,9 @@
 madkeep design notes
 =====================
 
-Each note records a design failure met while building the first whole macro, its cause and
-its fix. Figures come from the schematic.
+Each note records a design failure met while building the macro, its cause and its fix. The
+first build's notes take their figures from the schematic; later notes name the run and the
+netlist of theirs.
 
 1. Floating node in the tristate write driver
 =============================================
@@ -302,7 +303,7 @@ point and the footer design run stopped at five phases (ss, sf and fs cold, sf h
 phase the fallbacks fell at code 0 of each pattern, as settling at that code had suggested.
 
 28. Sleep entry at ss, cold, a tenth of a millisecond late
-=========================================================
+==========================================================
 
 The footer design run (runs/vret, schematic periphery with the extracted bitcell) gave VVSS 10.09 ms to come within 10 mV of its operating
 point after sleep entry at ss, 0 C, 1.62 V and the trimmed code 3, against 10 ms, and 9.52 ms
@@ -345,3 +346,137 @@ decks of the clean-clone run, with the signoff start-up file, read every bit in 
 analysis with six or seven runs sharing the machine, against 546 to 573 s for the unchanged decks at the
 same load; the governor alone without bypass took 763 to 775 s. The full set of points is in the
 clean-clone run of .ci/run named in the README.
+
+30. Footer alone against the chip, and the order of mismatch draws
+==================================================================
+
+ngspice draws the kit's mismatch in the order in which instances are expanded. The chip deck of
+the trim search expanded the array before the footer, so the footer alone with the chip's seed
+got other footer devices than the chip. At sf, code 7, its VRET lay 3.8 mV (0 C) and 4.1 mV
+(27 C) above the chip's, against the 2 mV of row footer_alone. The footer is now expanded first,
+then the array, both in the chip deck (madkeep/trim.py) and in the top level
+(scripts/gen_netlists.py), so the search, the footer alone and the whole macro draw the same
+devices. The gap is now 0.37 to 0.70 mV at 0 and 27 C and 1.42 mV at 70 C, where the array's
+share of the VVSS current is largest (`signoff sim signoff/madkeep.toml trim --corner sf
+--samples 0` at bf30813, extracted bitcell with schematic periphery, and a scratch run with
+the two instances swapped). The macro deck on the corner chip at sf, 0 C, 1.62 V sleeps at
+686.2 mV, the chip's 686.24 mV, where the array-first chip gives 682.7 mV.
+
+31. A guard table that never clips
+==================================
+
+The guard table held 0 for a lowest keeping code of 7, so every lowest keeping code mapped to
+at most code 7 and the clip flag could never rise. A part whose worst bit held only at code 7
+would ship at code 7 with no guard at all. Entry 7 is now 1, so such a part clips and is
+rejected. A test holds every entry against the committed trim table of the five corner chips:
+each entry meets the 80 mV guard or clips. The step from code 5 to code 6 is 70 to 75 mV at
+every corner, below the guard, so entry 5 stays at 2.
+
+32. The function row slept a nominal array
+==========================================
+
+The whole-macro transient of row function took the corner chip's code but slept a nominal
+array, whose cells keep their bits far below that chip's retention edge, so a code one step too
+low would likely have passed. The macro testbench now runs on the corner chip itself: the
+header's seed is taken out, then the mismatch switch is set on and the chip's seed 1 given.
+Its VVSS at wake lies 0.05 mV (sf, 0 C, 1.62 V, code 7) and 0.15 mV (tt, 0 C, 1.62 V, code 4)
+from the chip's own sleeping operating point (`signoff sim signoff/madkeep.toml macro_trim
+--corner sf --samples 0 --at vdd=1.62 --at temp=0` at 5febdcd, extracted bitcell with
+schematic periphery).
+
+33. The macro testbench at half its cost
+========================================
+
+The whole-macro transient took about 840 s of analysis at tt, most of it in 64 clock cycles of
+about 90 time points and six Newton iterations each, with 30 to 65 s to the first time step.
+It now takes 430 to 465 s at the same point, side by side with the old deck under the same
+load. Four changes carry this, and three settings failed on the way.
+
+The starting state held a nodeset on every storage node, 781 in all, and ngspice clears each
+nodeset's row against all 21,809 nodes in every iteration that holds them, so an
+operating-point iteration cost 0.33 s against 13 ms for a transient one. With the footer ahead
+of the array (design note 30) the first Newton run from the nodesets failed after 100
+iterations and gmin stepping followed, 67 s before the first time step. One nodeset a cell
+(q alone) and gmin stepping straight away (noopiter) bring this to about 5 s.
+
+The step governor of design note 29 is now gated by the circuit itself. At a relative tolerance
+of 5e-3 the 3 GHz tone held the steps across the rise of sense enable to only 85 to 99 ps, and a
+tone gated from the fall of the replica bitline read the 1s of the first word after the first
+wake as 0 at tt, code 7 (8 bits): it switched on while the steps were 140 to 170 ps, more than
+half its period, and a sine sampled that coarsely shows no truncation error. The testbench now
+runs two tones, 2.5 GHz from each read's clock edge, where the edge's breakpoint keeps the
+steps short, and 4 GHz from the replica bitline's fall to 0.9 VDD, both until sense enable has
+been high for 0.5 ns. They hold the steps across sense enable to 52 to 58 ps, and the relative
+tolerance is 5e-3. A voltage tolerance of 0.1 mV lets idle devices be bypassed. The breakpoints
+at the end of every sample window (design note 13) are gone, because the clock's fall comes
+0.5 ns before every window and an unchecked bit still counts as an error.
+
+A charge tolerance of 1e-13 C on top of that cut a write cycle from 47 to 31 points, but read
+44 bits wrong at sf, 0 C, 1.98 V, code 7: the StrongARMs decided correctly, then one 0.45 ns
+step after the clock's fall spanned the fall of sense enable, the StrongARM's reset and the
+start of precharge, and outputs reading 0 rose to 1.2 to 2.0 V inside the sample window. A
+relative tolerance of 1e-2 read 8 bits wrong at tt in a four-row scratch deck. Both were left
+out.
+
+The deck at 1c7bb72 read every bit at the points where the StrongARM first failed (ff, 0 C,
+1.98 V, codes 3 and 4, 440 and 450 s; sf, 0 C, 1.98 V, code 7, 488 s; ss, 70 C, 1.62 V, code
+3, 526 s, and again with the corner chip's mismatch, 538 s; tt, 0 C, 1.62 V, code 4, 491 s),
+with four or five such runs sharing the machine, scratch runs of `signoff sim
+signoff/madkeep.toml macro` with the code set in a copy of the deck, extracted bitcell with
+schematic periphery. Side by side at tt, 27 C, 1.8 V, code 7, it took 429.9 and 465.1 s of
+analysis against 841.6 and 839.3 s for the deck of 5217455 on the present netlist and 776.4 s
+for a checkout of 5217455 itself, with every bit read and VVSS at wake, the retained voltage and
+VVSS at the first edge within 0.02 mV of the old deck. That is 1.96 and 1.80 times against the
+old deck and 1.67 times against the old checkout, short of the factor of two that was aimed at.
+
+34. Short testbenches that stepped finely everywhere
+====================================================
+
+The short testbenches held a fine step over their whole run. The read-path testbench capped
+its step at 50 ps over all 54 ns (1,146 time points), the write testbench took 10 ps steps
+over 40 ns (4,086 points), and the sleep testbenches held 10 us steps over 20 ms. The read
+path and the write now carry step governors of the macro testbench's kind, a sine on a
+capacitor of its own gated on only where a decision or a peak is made: 5 GHz from each rising
+clock edge for 4 ns in the read path (at most 49.9 ps across sense enable) and 14 GHz over each
+write in the write testbench (about 6 ps), with steps up to 0.2 ns elsewhere. The sleep
+testbenches take steps up to 200 us. Side by side with the old decks at the same corners and
+seeds, every error count stayed 0, margin_mv moved by 0.1 to 2.0 mV toward a 10 ps reference,
+write time by under 0.3 ps and the row-write bump at ff, 1.98 V, 70 C from 129.33 to 129.78 mV
+(130.01 mV with a 40 GHz governor). The runs went from 15.6 to 12.0 s (read path), 16.2 to
+6.3 s (write), 302 to 97 s (sleep pattern) and 152 to 57 s (sleep), with old and new decks
+sharing the machine (scratch runs of `signoff sim signoff/madkeep.toml` on copies of both
+decks, extracted bitcell with schematic periphery, at 743af01 and 19f7352).
+
+Three settings failed on the way. A read-path governor gated from 1 ns after the clock edge
+moved sense enable at ff, 0 C by about 35 ps and the zero-side swing by up to 33 mV, because at
+ff the read select and the bitline discharge start within 1 ns of the edge, so the gate opens
+at the edge. A relative tolerance of 5e-3 in the read path read one bit wrong at each end of
+the vref window at ff, 0 C, sample 1, and lowered margin_mv from 409.5 to 389.6 mV, so the
+read path keeps 2e-3. Truncation-error steps up to 0.2 ns without a governor read the row-write
+bump at ff, 1.98 V, 70 C as 117.5 mV against 129.3 mV, because VVSS stays within 10 mV of its
+peak for about 20 ps.
+
+35. A fallback point of the same sign as its lobe
+=================================================
+
+With each retention sample on its own footer alone, the sample's VRET differs from sample to
+sample, and at fs, 0 C, sample 21 the two solver settings of the sleep N-curve disagreed by
+1.06 mV (218.50 against 219.56 mV) and voided the run. The curve from ngspice's own stepping
+held one point at -2.4 nA between neighbours of a few femtoamperes, left by the transient
+continuation after gmin and source stepping failed. It added no crossing, so the crossing count
+did not reject it, but it raised the zero tolerance of the crossings (a millionth of the
+largest current) above the currents either side of the metastable point and moved that
+crossing by a millivolt. A curve is now dropped where a point departs from the mean of its
+neighbours by more than a hundred times their span, and the other setting must then give the
+curve alone. Over the 400 sleep N-curve pairs of that run (`signoff run` of the configuration
+without the whole-macro testbenches, at 4ca52b0, extracted bitcell), the rule dropped 117 of the 1,600 curves, each
+with points at least 200 times (median 2,000 times) their neighbours, and changed two other
+results, by 0.02 and 0.44 mV.
+
+36. Settled VVSS taken as the largest value
+===========================================
+
+With steps up to 200 us, the sleep-pattern testbench at fs, 70 C printed 0.91997 V for all
+zeros in place of 0.91513 V, and a spread of 0.63 mV in place of 0.07 mV. It took the largest
+VVSS of the run, and with longer steps VVSS overshoots by up to 2.5 mV about 0.2 ms after
+sleep entry. Both sleep testbenches now take VVSS at the end of the 20 ms sleep.
