@@ -480,3 +480,28 @@ With steps up to 200 us, the sleep-pattern testbench at fs, 70 C printed 0.91997
 zeros in place of 0.91513 V, and a spread of 0.63 mV in place of 0.07 mV. It took the largest
 VVSS of the run, and with longer steps VVSS overshoots by up to 2.5 mV about 0.2 ms after
 sleep entry. Both sleep testbenches now take VVSS at the end of the 20 ms sleep.
+
+37. Integration method and the step governor
+============================================
+
+The step governor of design note 33 holds the steps only with Gear integration at the default
+truncation-error factor (trtol 7). Side by side at tt, 27 C, 1.8 V, code 7, trapezoidal
+integration took 308.6 s of analysis against 456.4 s for the Gear deck, but read 74 bits wrong
+there and 206 at sf, 0 C, 1.98 V, code 7. A read cycle had 38 to 40 time points against 82 to
+83, and sense enable rose inside steps of 0.40 to 0.63 ns, because the tones no longer bounded
+the step; tones of 5.6 and 3.5 GHz gave the same steps and 92 bits wrong. Gear with trtol 14
+took 325.6 s against 445.0 s and read 72 bits wrong: the coarse tone let the steps grow past
+130 ps, the fine tone then began above half its period, and sense enable rose inside steps of
+0.19 to 0.30 ns (64 bits wrong with tones of 5 and 3.2 GHz). Gear of order 3 took exactly the
+steps of order 2, ngspice's default. Every rejected point is a truncation-error rejection: a
+four-row scratch deck gave the same counts with 30 Newton iterations a point allowed as with 10.
+
+Most rejected points come from the tones, because the truncation error of one sine swings with
+its phase. A cosine on a second capacitor beside each sine keeps the error of the pair nearly
+even over a period, and cut the rejected points at tt from 1,030 to 772, but the steps in the
+fine window fell from 45 to 57 ps to 41 to 50 ps, so the accepted points rose from 4,410 to
+4,594. It read every bit at the six points of design note 33 with VVSS within 0.01 mV of the
+Gear deck, and took 394.0 and 388.7 s against 404.9 and 391.5 s side by side. A gain of 1 to
+3% lies within the spread of the load, so the testbench was left unchanged. These were scratch
+runs of `signoff sim` with the netlist of 2cb0f91 (extracted bitcell with schematic periphery),
+with up to seven ngspice runs sharing the machine.

@@ -269,7 +269,8 @@ the proof costs.
      - high
      - The macro transient governs its step only across sense enable, with a looser relative
        tolerance shown harmless at the points where the StrongARM first failed; the short
-       testbenches govern their steps the same way (design notes 33 and 34).
+       testbenches govern their steps the same way (design notes 33 and 34). Trapezoidal
+       integration and a looser truncation-error factor read bits wrong (design note 37).
      - The cost table of the README, from the clean-clone run, and CI's printed core-minutes.
    * - D3
      - The planted replica fault reran a whole-macro transient in every CI.
