@@ -61,29 +61,33 @@ The table gives each figure against the specification's limit, with the corners 
 that made it. The bitcell is the extracted layout (capacitance only) in every testbench;
 the periphery, the footer and the wire loads outside the array are schematic. "CI" is
 `signoff run signoff/madkeep.toml` as `make test` calls it, on a clean clone of commit
-aa11342.
+eac3e0f. The function rows run the whole macro on the corner chip itself (mismatch seed 1),
+at the code of the committed trim table.
 
 | Figure | Condition | Value | Limit | Netlist | Run |
 |---|---|---|---|---|---|
 | Bits wrong, both patterns, code 7 (function_typ) | tt, 1.8 V, 27 C | 0 of 512 | 0 | extracted cell | CI |
 | Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at every point | 0 | extracted cell | CI |
-| Trimmed code of the corner chip (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4, 3, 4, 7, 3 | | extracted cell | CI (macro_trim) |
-| VRET at the trimmed code, nominal | all 20 function points | 326 to 845 mV | | extracted cell | CI (macro_trim) |
-| VVSS at wake against its operating point (sleep_settled) | all 20 function points | 0.00 to 0.59 mV | 10 mV | extracted cell | CI |
+| Trimmed code / lowest keeping code of the corner chip, transistor search (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4 / 2, 3 / 1, 4 / 2, 7 / 5, 3 / 1, no clip | | extracted cell | CI (trim) |
+| Bits lost at code 0 over both patterns (weakest_code) | tt, ss, ff, sf, fs, 27 C, 1.62 V | 512, 314, 512, 512, 162 | at least 1 | extracted cell | CI (trim) |
+| Search against the trim table: code, lowest code, clip flag (own row) | five corners | 0 cases | 0 | extracted cell | CI (trim) |
+| VRET of the footer alone against the whole chip, table's code, 0, 27 and 70 C (own row) | tt, ss, ff, sf, fs | 0.04, 0.46, 0.27, 1.42, 0.33 mV | 2 mV | extracted cell | CI (trim) |
+| VRET of the corner chip at the trimmed code | all 20 function points | 325 to 847 mV | | extracted cell | CI (macro_trim) |
+| VVSS at wake against the chip's sleeping operating point (sleep_settled) | all 20 function points | 0.00 to 0.45 mV | 10 mV | extracted cell | CI |
 | VVSS at the first clock edge, 20 ns after wake | all 20 function points | 0.0 to 0.1 mV | 50 mV (own row) | extracted cell | CI |
 | VVSS within 10 mV of its operating point after sleep entry, trimmed code | five corners, 0 C, 1.62 V | 7.55 ms (ss) | 10 ms | extracted cell | runs/vret/vret.md |
-| Sleep supply current, trimmed code 4 | tt, 1.8 V, 27 C | 12.57 nA | 40 nA (stretch 15 nA) | extracted cell | CI (sleep_trim) |
-| Settled VVSS spread over all zeros, all ones, checkerboard, code 7 | tt / fs | 0.00 / 0.07 mV | 10 mV (own row) | extracted cell | CI |
+| Sleep supply current, trimmed code 4 | tt, 1.8 V, 27 C | 12.59 nA | 40 nA (stretch 15 nA) | extracted cell | CI (sleep_trim) |
+| Settled VVSS spread over all zeros, all ones, checkerboard, code 7 | tt / fs | 0.01 / 0.07 mV | 10 mV (own row) | extracted cell | CI |
 | Read access from the clock edge, 10 ns clock | ss, 1.62 V, 0 / 70 C | 3.81 / 3.77 ns | 10 ns (stretch 6 ns) | extracted cell | CI |
 | Read errors, read path, vref at VDD - 0.4, - 0.5 and - 0.3 V, 40 samples | ss and ff, 0 and 70 C | 0 | 0 (own rows) | extracted cell | CI |
-| Bitline swing past vref at sense enable, 40 samples | ss and ff, 0 and 70 C | 295 mV worst | 200 mV (own row) | extracted cell | CI |
+| Bitline swing past vref at sense enable, 40 samples | ss and ff, 0 and 70 C | 293 mV worst | 200 mV (own row) | extracted cell | CI |
 | Read errors with mismatch, access testbench, 8 samples | ss, 1.62 V, 0 and 70 C | 0 (tacc 3.38 to 3.49 ns) | | schematic cell | signoff sim access --corner ss --samples 8, recorded |
 | Write time from word-line rise, 40 samples | ss, 1.62 V, 0 and 70 C | 1.17 ns | 5 ns | extracted cell | CI |
-| VVSS bump of a whole-row write | ff, 1.98 V, 70 C | 129 mV | 150 mV (own row) | extracted cell | CI |
+| VVSS bump of a whole-row write | ff, 1.98 V, 70 C | 130 mV | 150 mV (own row) | extracted cell | CI |
 | Active hold SVNM, 40 samples at each corner | five corners, 1.62 V | 470 mV | 400 mV | extracted cell | CI |
 | Hold SVNM of the drawn cell alone, nominal | five corners, 1.62 V | 504 mV (sf) | 400 mV | extracted cell | CI (signoff/bitcell.toml) |
-| Sleep SVNM at the trimmed code, worst of 0 and 70 C, 40 samples | tt, ss, ff, sf, fs, 1.62 V | 92.8, 91.0, 74.9, 110.8, 160.8 mV | 60 mV | extracted cell | CI (retention) |
-| The same at 1.98 V, 40 samples | tt, ss, ff, sf, fs, 1.98 V | 166.8, 167.3, 150.5, 184.4, 234.9 mV | 60 mV | extracted cell | `signoff sim signoff/madkeep.toml retention --at vdd=1.98 --samples 40 -j 6`, at ef61d48, recorded |
+| Sleep SVNM at the trimmed code, each sample on its own footer alone, worst of 0 and 70 C, 40 samples | tt, ss, ff, sf, fs, 1.62 V | 94.7, 93.5, 76.7, 114.5, 163.2 mV | 60 mV | extracted cell | CI (retention) |
+| The same at 1.98 V, 40 samples, at the chip's VRET (before the footer-alone testbench) | tt, ss, ff, sf, fs, 1.98 V | 166.8, 167.3, 150.5, 184.4, 234.9 mV | 60 mV | extracted cell | `signoff sim signoff/madkeep.toml retention --at vdd=1.98 --samples 40 -j 6`, at ef61d48, recorded |
 | StrongARM input offset, sigma of 40 samples / noise, a .noise estimate | ss, 70 C | 19.7 mV / 4.4 mV rms | | schematic | unit testbenches, recorded |
 | Transistors in the macro | | 3,980 | 4,000 (budget) | | python3 scripts/count_devices.py |
 
@@ -142,19 +146,46 @@ in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the parts of the specification that are not built yet.
 
-A run of .ci/run on a clean clone of this tree (commit aa11342) on an 8-core, 24 GB machine
-took 68.3 minutes of wall time and 339 core-minutes (334.1 user, 5.1 system, children
-included), with signoff run at six parallel jobs, the number that memory allows for
-whole-macro transients of 2.8 GB, and ended SIGNOFF OPEN with every open row in
-signoff/pending. This is over the 200 core-minutes and 30 minutes that CI aims at. The 22
-whole-macro transients (function_typ, the twenty points of function and the planted fault's
-rerun of function_typ) take about 230 of those core-minutes, 9.4 to 11.7 minutes of analysis
-each. A profile of
-the first 100 ns of the macro deck (ngspice `rusage all`) gives 21,808 circuit equations, about
-six Newton iterations a time point and 11 ms of device load an iteration, with the kit's body
-resistor network in every transistor; a relative tolerance of 5e-3 in place of 2e-3 cut the
-iterations by a third in that profile, which would still leave CI near 270 core-minutes, and
-was not adopted.
+A run of .ci/run on a clean clone of commit eac3e0f with an empty HOME, on an 8-core, 24 GB
+machine, took 46.5 minutes of wall time and 268.3 core-minutes (263.2 user, 5.2 system,
+children included, as .ci/run prints them), with signoff run at six parallel jobs, the number
+that memory allows for whole-macro transients of 2.8 GB. It ended SIGNOFF PASS for
+signoff/bitcell.toml and SIGNOFF OPEN for signoff/madkeep.toml, with every open row in
+signoff/pending. The run before these changes (commit 5217455) took 79.5 minutes and 393
+core-minutes. The budget of the plan is 180 core-minutes, which three recorded attempts on
+the cost (design notes 33, 34 and 37) have not reached.
+
+The table gives the cost of every testbench in that run, from its run folders
+(`python3 scripts/run_cost.py build/signoff/madkeep`). A run's seconds are the span of its
+folder's files, each run being one ngspice thread at a time with six runs sharing the machine.
+The bitcell configuration, pytest and the layout take about one core-minute more.
+
+| Testbench | Rows | Runs | Seconds a run, median (range) | Core-minutes |
+|---|---|---|---|---|
+| macro_trim | function, sleep_settled, wake_vvss | 20 | 482 (429 to 567) | 161.4 |
+| readpath | read_margin, read_margin_vref_lo, read_margin_vref_hi, read_swing | 160 | 10 (8 to 14) | 28.5 |
+| retention | retention_svnm | 200 | 6 (4 to 13) | 21.5 |
+| trim | weakest_code, trim_table, footer_alone | 5 | 178 (147 to 336) | 18.9 |
+| write | write_time, write_bump | 81 | 7 (5 to 12) | 10.1 |
+| macro | function_typ | 1 | 422 | 7.0 |
+| ncurve | hold_svnm | 200 | 2 (1 to 3) | 6.3 |
+| sleep_pattern | sleep_data_spread | 2 | 123 (105 to 140) | 4.1 |
+| access | read_access | 2 | 120 (119 to 121) | 4.0 |
+| access, planted replica fault | read_access | 2 | 107 (106 to 108) | 3.6 |
+| sleep_trim | sleep_current | 1 | 83 | 1.4 |
+| all | | 674 | | 266.8 |
+
+The whole-macro transient is most of the cost. A macro_trim run spends about 15 s on the
+corner chip's sleeping operating point and the rest on the transient: about 5 s to the first
+time step, 32 write cycles of about 46 time points and 32 read cycles of about 83, two 20 ms
+sleeps, 4.7 Newton iterations a point on 21,809 equations, with about 19% of the points
+rejected by the truncation-error control (design notes 33 and 37, scratch runs at tt, code 7).
+Each run holds 2.8 GB, and six at once slow one another: the same transient took 430 to 465 s
+of analysis with four or five such runs sharing the machine and about 15 minutes with seven.
+
+A 2-core machine runs two jobs at a time, so the table gives it about 134 minutes, over CI's
+120. Fewer runs sharing the memory should make each run somewhat faster there, but that was
+not measured.
 
 ## 6. Layout of the project
 
