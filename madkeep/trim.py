@@ -710,8 +710,9 @@ def read_trim_table(path=TABLE):
                       for value in entry.vret_mv)
         counts = all(isinstance(value, int) and not isinstance(value, bool) and value >= 0
                      for value in entry.lost)
-        if not (isinstance(entry.code, int) and entry.code in CODES
-                and isinstance(entry.lowest, int) and 0 <= entry.lowest <= 8
+        whole = [isinstance(value, int) and not isinstance(value, bool)
+                 for value in (entry.code, entry.lowest)]
+        if not (all(whole) and entry.code in CODES and 0 <= entry.lowest <= 8
                 and isinstance(entry.clipped, bool)
                 and len(entry.vret_mv) == len(CODES) and numbers
                 and len(entry.lost) == len(CODES) and counts):

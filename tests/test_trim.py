@@ -365,6 +365,8 @@ def test_table_without_the_corner_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("code    = 4", "code    = 4.5", "garbled"),
     ("code    = 4", "code    = 9", "garbled"),
+    ("code    = 4", "code    = true", "garbled"),
+    ("lowest  = 2\n", "lowest  = true\n", "garbled"),
     ("clipped = false", "clipped = 0", "garbled"),
     ("lost    = [40, 3, 0, 0, 0, 0, 0, 0]", "lost    = [40, 3, 0]", "garbled"),
     ("690.0]", '"690"]', "garbled"),
