@@ -151,7 +151,9 @@ machine, took 46.5 minutes of wall time and 268.3 core-minutes (263.2 user, 5.2 
 children included, as .ci/run prints them), with signoff run at six parallel jobs, the number
 that memory allows for whole-macro transients of 2.8 GB. It ended SIGNOFF PASS for
 signoff/bitcell.toml and SIGNOFF OPEN for signoff/madkeep.toml, with every open row in
-signoff/pending. The run before these changes (commit 5217455) took 79.5 minutes and 393
+signoff/pending. A second clean-clone run, of commit 7daa87c, gave the same figures in 51.3
+minutes and 293.7 core-minutes, so the cost varies by about a tenth with how the runs share
+the machine. The run before these changes (commit 5217455) took 79.5 minutes and 393
 core-minutes. The budget of the plan is 180 core-minutes, which three recorded attempts on
 the cost (design notes 33, 34 and 37) have not reached.
 
@@ -183,8 +185,8 @@ rejected by the truncation-error control (design notes 33 and 37, scratch runs a
 Each run holds 2.8 GB, and six at once slow one another: the same transient took 430 to 465 s
 of analysis with four or five such runs sharing the machine and about 15 minutes with seven.
 
-A 2-core machine runs two jobs at a time, so the table gives it about 134 minutes, over CI's
-120. Fewer runs sharing the memory should make each run somewhat faster there, but that was
+A 2-core machine runs two jobs at a time, so the two runs give it about 134 to 147 minutes,
+over CI's 120. Fewer runs sharing the memory should make each run somewhat faster there, but that was
 not measured.
 
 ## 6. Layout of the project
