@@ -86,22 +86,24 @@ def test_a_setting_with_a_false_point_gives_way(tmp_path):
     assert sides["qb"][1] == ["stepping"]
 
 
-def test_a_setting_with_an_isolated_point_of_the_same_sign_gives_way(tmp_path):
-    # A fallback point just past the metastable crossing, a million times its
-    # neighbours, adds no crossing but moves the others through the tolerance.
+def isolated_point_curve():
+    """A fallback point just past the metastable crossing, a million times its
+    neighbours: it adds no crossing but moves the others through the tolerance."""
     voltage, current = cubic(LOW, 1.30, HIGH)
     current[np.argmin(np.abs(voltage - 1.301))] *= 1e6
+    return voltage, current
+
+
+def test_a_setting_with_an_isolated_point_of_the_same_sign_gives_way(tmp_path):
     cell(tmp_path, cubic(LOW, 1.30, HIGH), cubic(LOW, 1.35, HIGH))
-    write(tmp_path / "ncurve_q_stepping.dat", voltage, current)
+    write(tmp_path / "ncurve_q_stepping.dat", *isolated_point_curve())
     margin, sides = retention.sleep_svnm(tmp_path)
     assert margin == pytest.approx(100.0, abs=0.5)
     assert sides["q"][1] == ["direct"]
 
 
 def test_isolated_points_in_every_setting_fail(tmp_path):
-    voltage, current = cubic(LOW, 1.30, HIGH)
-    current[np.argmin(np.abs(voltage - 1.301))] *= 1e6
-    cell(tmp_path, (voltage, current), cubic(LOW, 1.35, HIGH))
+    cell(tmp_path, isolated_point_curve(), cubic(LOW, 1.35, HIGH))
     with pytest.raises(ncurve.CurveError, match="no solver setting"):
         retention.sleep_svnm(tmp_path)
 
