@@ -75,7 +75,7 @@ module trimctl_search #(
     logic [3:0]  target;
     logic        abort;
 
-    // Checkerboard word: bit j of word a holds 1 where a + j is odd
+    // Checkerboard word, bit j of word a set where a + j is odd
     assign pattern = (word[0] ^ inverse) ? 16'h5555 : 16'haaaa;
 
     assign target = {1'b0, lowest[2:0]} + {2'b00, guard(lowest[2:0])};

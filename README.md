@@ -189,14 +189,93 @@ A 2-core machine runs two jobs at a time, so the two runs give it about 134 to 1
 over CI's 120. Fewer runs sharing the memory should make each run somewhat faster there, but that was
 not measured.
 
-## 6. Layout of the project
+## 6. Trim controller
+
+trimctl (rtl/) runs the production trim search in test mode, at 1.62 V and 27 C, from the
+tester's 10 MHz clock. It is split between two power domains. The always-on part
+(trimctl_aon) holds the trim register, whose power-on value is 7, and the isolation stage on
+every output into the macro. The switched part (trimctl_search) holds the sequencer and the
+multiplexer that gives the macro's pins to the system outside a search.
+
+For each code from 7 down, the code is loaded into the trim register, the checkerboard is
+written into all 16 words, and the macro sleeps for WAIT_CYCLES clock cycles (200,000, or
+20 ms), wakes, and has its 16 words read and compared. The inverse follows at the same code.
+A code fails on any wrong bit, and the inverse is not run at a code whose checkerboard has
+already failed. The result follows madkeep.trim.decide. It is the lowest keeping code plus
+its guard from GUARD_CODES, saturating at 7 with the clip flag, or 7 with seven_loses when
+code 7 fails. The result is loaded into the trim register one cycle before the pins return to the
+system, so the trim never moves under a sleeping macro.
+
+The macro clock is a registered half-rate copy of clk, so a macro cycle lasts 200 ns.
+Address, data and write enable change with its falling edge, read data are sampled 100 ns
+after its rising edge, and the first rising edge follows a wake by 100 ns.
+
+The ports are listed in the table below.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| clk | in | both | Trim clock, 10 MHz from the tester |
+| por_n | in | always-on | Power-on reset, active low, which sets the trim register to 7 |
+| pwr_on | in | always-on | 1 while the switched part is powered; 0 engages isolation |
+| rst_n | in | switched | Reset of the switched part, active low |
+| test_mode, start | in | switched | A search starts on start with test_mode high; test_mode falling ends it |
+| nvm_load, nvm_code[2:0] | in | always-on | Loads the stored code into the trim register, ignored during a search |
+| sys_clk, sys_we, sys_sleep, sys_a[3:0], sys_d[15:0] | in | switched | The system's macro pins, passed through outside a search |
+| mq[15:0] | in | switched | Read data of the macro |
+| m_clk, m_we, m_sleep, m_a[3:0], m_d[15:0] | out | isolated | To the macro, held at sleep 1 and all others 0 while pwr_on is 0 |
+| trim[2:0] | out | always-on | Trim register, to the macro |
+| busy, done | out | isolated | Search running, search finished since the last start |
+| clip, zero_keeps, seven_loses | out | isolated | Flags of the last search, as in madkeep.trim.decide |
+| lowest[3:0] | out | isolated | Lowest keeping code of the last search, 8 when code 7 fails |
+
+The system must keep to the following rules, which the controller does not enforce:
+
+- sys_clk is low and sys_sleep steady while test_mode is high, because the pins change hands
+  at the start and end of a search.
+- pwr_on falls only while the macro clock is low, because isolation raises sleep at once.
+- nvm_load is asserted only while the macro is awake.
+- A search ended early by power-down or by test_mode leaves the code under test in the trim
+  register, so the stored code is loaded again before the macro next sleeps.
+
+The testbench (benches/ctrl/tb_trimctl.sv) runs the controller against a behavioural model of
+the macro (benches/ctrl/macro_model.sv), which reads the bits lost at each code from a table
+and reports every protocol fault. A table holds comment lines (#), a line `settle_ns N` and
+eight lines `code lost_checkerboard lost_inverse`. A sleep of at least settle_ns loses bits
+by the fixed rule given in the model, and a shorter one keeps every bit. The five corner
+tables are stand-ins, written from the trim table's lost bits split evenly between the two
+patterns. The typical corner runs at the full wait, and the other searches divide the wait
+and settle_ns by 1000. The bench's own copy of madkeep.trim.decide gives every expected code
+and flag, and the cases are listed in the table below.
+
+| Case | Checks |
+|---|---|
+| power_on_value, nvm_load | Trim register 7 after power-on reset, then the stored code |
+| pass_through | The system's pins reach the macro, and a word written and read on them |
+| test_mode_low, test_mode_drop | No search without test mode, and test mode falling ends one |
+| tt_full_wait, ss, ff, sf, fs | Corner tables: code, lowest code, flags and number of sleeps |
+| clip, zero_keeps, seven_loses | Lowest code 7, no code losing, code 7 losing |
+| inverse_only, gap | A code losing only inverse bits, a keeping code below a losing one |
+| early_wake | A model settling 10 times slower than the wait, so every code keeps |
+| power_down_sleep, power_down_read, after_power_down | Power-down during the wait and during reads, isolated pins, trim kept, a new search |
+
+The reset test (benches/ctrl/tb_reset.sv) counts the output bits that are X or Z in reset,
+at its release and ten cycles later. benches/command/ctrl.py runs both under signoff, and
+`signoff sim signoff/madkeep.toml ctrl --corner tt --samples 0` gave failures = 0 and
+unknown_outputs = 0 at 4.6 s and 0.01 s of vvp CPU time. benches/ctrl/trim_run.sv runs one search
+against one table (+table=PATH) and prints the controller's code, lowest code and flags. A
+shorter wait is compiled in with -Ptrim_run.WAIT=N. The planted fault
+tests/faults/trimctl_guard_no_saturate.patch is caught by the clip case.
+
+## 7. Layout of the project
 
 | Path | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit for each leaf (bitcell, predec, rowdrv, colper, sa, footer, ctrl); array.spice and madkeep.spice are generated by scripts/gen_netlists.py |
+| rtl/ | The trim controller, trimctl, in SystemVerilog |
 | layout/ | The bitcell and array layout script, the array's schematic for LVS and its generator, and the layout plot |
 | benches/ | ngspice testbenches; macro.sp, access.sp, include/macro_inputs.spice and include/pattern.spice are generated by scripts/gen_benches.py |
-| benches/command/ | Command testbenches: the trim search of the corner chip (trim), and those that take its code from the trim table (macro_trim, sleep_trim, retention) |
+| benches/command/ | Command testbenches: the trim search of the corner chip (trim), those that take its code from the trim table (macro_trim, sleep_trim, retention), and the controller's (ctrl) |
+| benches/ctrl/ | Controller testbench, reset test, single-search top, macro model and its retention tables |
 | benches/unit/ | Unit testbenches of the column, the sense amplifier and its noise, outside CI |
 | madkeep/ | The N-curve extractor, the trim search of the corner chip, the trim table (generated by runs/vret/trim_table.py) and the command-testbench helpers |
 | runs/ | Design runs outside CI: footer (vret) and the trim table's generator, crossing corners, slower clocks |
