@@ -261,7 +261,9 @@ and flag, and the cases are listed in the table below.
 The reset test (benches/ctrl/tb_reset.sv) counts the output bits that are X or Z in reset,
 at its release and ten cycles later. benches/command/ctrl.py runs both under signoff, and
 `signoff sim signoff/madkeep.toml ctrl --corner tt --samples 0` gave failures = 0 and
-unknown_outputs = 0 at 4.6 s and 0.01 s of vvp CPU time. benches/ctrl/trim_run.sv runs one search
+unknown_outputs = 0. The testbench took 4.6 to 6.8 s of vvp CPU time in three runs on a shared
+machine, and the reset test 0.01 s. A search of trim_run at the full wait took 3.2 s (sf, 7
+sleeps) to 8.4 s (ss, 15 sleeps). benches/ctrl/trim_run.sv runs one search
 against one table (+table=PATH) and prints the controller's code, lowest code and flags. A
 shorter wait is compiled in with -Ptrim_run.WAIT=N. The planted fault
 tests/faults/trimctl_guard_no_saturate.patch is caught by the clip case.
