@@ -262,11 +262,13 @@ The reset test (benches/ctrl/tb_reset.sv) counts the output bits that are X or Z
 at its release and ten cycles later. benches/command/ctrl.py runs both under signoff, and
 `signoff sim signoff/madkeep.toml ctrl --corner tt --samples 0` gave failures = 0 and
 unknown_outputs = 0. The testbench took 4.6 to 6.8 s of vvp CPU time in three runs on a shared
-machine, and the reset test 0.01 s. A search of trim_run at the full wait took 3.2 s (sf, 7
-sleeps) to 8.4 s (ss, 15 sleeps). benches/ctrl/trim_run.sv runs one search
-against one table (+table=PATH) and prints the controller's code, lowest code and flags. A
-shorter wait is compiled in with -Ptrim_run.WAIT=N. The planted fault
+machine, and the reset test 0.01 s. The planted fault
 tests/faults/trimctl_guard_no_saturate.patch is caught by the clip case.
+
+benches/ctrl/trim_run.sv runs one search against one table (+table=PATH) and prints the
+controller's code, lowest code and flags. A shorter wait is compiled in with
+-Ptrim_run.WAIT=N. A search at the full wait took 3.2 s of CPU time (sf, 7 sleeps) to 8.4 s
+(ss, 15 sleeps).
 
 ## 7. Layout of the project
 
