@@ -3,13 +3,50 @@
 # trim.py          transistor trim search of the corner chip
 # ------------------------------------------------------------------------------
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from madkeep import bench, trim  # noqa: E402
+from madkeep import bench, model, trim  # noqa: E402
 
 TEMPERATURES = (0, 27, 70)
+
+# trimctl in Icarus against the behavioural macro, at the full sleep wait
+RTL = bench.ROOT / "rtl"
+CTRL = bench.ROOT / "benches" / "ctrl"
+CTRL_FILES = ("macro_model.sv", "trim_run.sv")
+CTRL_FIGURES = ("ctl_code", "ctl_lowest", "ctl_clip", "ctl_zero_keeps", "ctl_seven_loses")
+ICARUS_SECONDS = 120
+
+
+def icarus(command, directory, log):
+    """Runs one Icarus step; any error or a non-zero exit fails the bench."""
+    try:
+        result = subprocess.run(command, cwd=directory, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=ICARUS_SECONDS)
+    except FileNotFoundError:
+        raise bench.BenchError(f"{command[0]} not found") from None
+    except subprocess.TimeoutExpired:
+        raise bench.BenchError(f"{command[0]} ran past {ICARUS_SECONDS} s") from None
+    (directory / log).write_text(result.stdout)
+    if result.returncode != 0 or re.search(r"\berror\b|\bsorry\b", result.stdout, re.I):
+        raise bench.BenchError(f"{command[0]} failed, see {log}")
+    return result.stdout
+
+
+def controller(table, directory):
+    """trimctl's code and flags from one search against the model's table."""
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    if not sources:
+        raise bench.BenchError(f"no SystemVerilog in {RTL}")
+    sources += [str(CTRL / name) for name in CTRL_FILES]
+    icarus(["iverilog", "-g2012", "-s", "trim_run", "-o", "trim_run.vvp", *sources], directory,
+           "trim_run_compile.log")
+    output = icarus(["vvp", "-n", "trim_run.vvp", f"+table={table}"], directory, "trim_run.log")
+    values = bench.figures(output, CTRL_FIGURES)
+    return {name: int(values[name]) for name in CTRL_FIGURES}
 
 
 def main():
@@ -44,6 +81,21 @@ def main():
     gaps = {temp: max(abs(alone[float(temp)] - chip[(temp, pattern)]) for pattern in trim.PATTERNS)
             for temp in TEMPERATURES}
 
+    # The model at 27 C, 1.62 V: VRET at every code against the chip, its own
+    # search, and trimctl driven by the model's table
+    fitted = model.fit(header, netlist, Path(directory) / "model", temp=trim.TRIM_TEMP,
+                       vdd=trim.TRIM_VDD, corner=settings["corner"])
+    vret_errors = {code: max(abs(fitted.vret(code) - points[(pattern, code)].vret)
+                             for pattern in trim.PATTERNS) for code in trim.CODES}
+    search = fitted.search()
+    table = Path(directory) / "model_table.txt"
+    fitted.write_table(table)
+    ctl = controller(table, Path(directory))
+    mismatches = sum((ctl["ctl_code"] != search.code, ctl["ctl_lowest"] != search.lowest,
+                      ctl["ctl_clip"] != int(search.clipped),
+                      ctl["ctl_zero_keeps"] != int(search.zero_keeps),
+                      ctl["ctl_seven_loses"] != int(search.seven_loses)))
+
     print(trim.report(result))
     print(f"weakest_fails = {weakest}")
     print(f"table_code = {entry.code}")
@@ -55,12 +107,22 @@ def main():
         print(f"vret_chip_{temp}c_mv = {1e3 * lower:.2f}")
         print(f"vret_footer_{temp}c_mv = {1e3 * alone[float(temp)]:.2f}")
     print(f"footer_gap_mv = {1e3 * max(gaps.values()):.3f}")
+    for code in trim.CODES:
+        print(f"model_vret_{code}_mv = {1e3 * fitted.vret(code):.2f}")
+    print(f"model_vvss_error_mv = {1e3 * max(vret_errors.values()):.3f}")
+    print(f"model_code = {search.code}")
+    print(f"model_lowest = {search.lowest}")
+    print(f"model_clipped = {int(search.clipped)}")
+    print(f"model_code_difference = {search.code - result.code}")
+    for name, value in ctl.items():
+        print(f"{name} = {value}")
+    print(f"mismatches = {mismatches}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.BenchError, trim.TrimError) as error:
+    except (bench.BenchError, trim.TrimError, model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)
