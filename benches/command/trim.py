@@ -3,10 +3,15 @@
 # trim.py          transistor trim search of the corner chip
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+# One thread for the model's fits, as for every ngspice run
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[variable] = "1"
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from madkeep import bench, model, trim  # noqa: E402
