@@ -560,8 +560,9 @@ module tb_trimctl;
         end
 
         // Woken before VVSS settles: a controller that waits too little finds
-        // every code keeping
-        short.search(table_path("tt"), "early_wake", 10.0 * SHORT);
+        // every code keeping. The model keeps its full settling time against the
+        // shortened wait, which is far shorter than any settling of VVSS.
+        short.search(table_path("tt"), "early_wake", 1.0);
         mark("early_wake");
 
         // Power-down in the middle of a search

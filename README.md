@@ -255,7 +255,7 @@ and flag, and the cases are listed in the table below.
 | tt_full_wait, ss, ff, sf, fs | Corner tables: code, lowest code, flags and number of sleeps |
 | clip, zero_keeps, seven_loses | Lowest code 7, no code losing, code 7 losing |
 | inverse_only, gap | A code losing only inverse bits, a keeping code below a losing one |
-| early_wake | A model settling 10 times slower than the wait, so every code keeps |
+| early_wake | The shortened wait against the model's full settling time, so every code keeps |
 | power_down_sleep, power_down_read, after_power_down | Power-down during the wait and during reads, isolated pins, trim kept, a new search |
 
 The reset test (benches/ctrl/tb_reset.sv) counts the output bits that are X or Z in reset,
