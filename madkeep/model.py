@@ -421,9 +421,11 @@ def signed_log(current):
 def fit_device(gate, drain, source, current, weight, thermal):
     """Fit of the n-sense form to one device's sweep: parameters, source span, rms error in ln I.
 
-    The body terms are left out of a sweep whose source spans under 0.1 V, and
-    points within 3 mV of Vds = 0, where the current changes sign, carry no
-    weight; at Vds = 0 itself the junction alone flows.
+    The body terms are left out of a sweep whose source spans under 0.1 V.
+    Points with the drain below the source carry no weight: their channel is
+    that of their mirror images, and against the drain junction their current
+    changes sign, where a log error means nothing. Nor do points within 3 mV
+    above Vds = 0; at Vds = 0 itself the junction alone flows.
     The evaluations are limited by count; a fit fails on its rms error over the
     fully weighted points, FIT_LIMIT in ln I (a factor of two).
     """
@@ -435,20 +437,33 @@ def fit_device(gate, drain, source, current, weight, thermal):
         keep = np.linspace(0, gate.size - 1, FIT_POINTS).round().astype(int)
         gate, drain, source, current, weight = (a[keep] for a in
                                                 (gate, drain, source, current, weight))
-    weight = np.where((drain != source) & (np.abs(drain - source) < 0.003), 0.0, weight)
+    weight = np.where((drain < source) | ((drain > source) & (drain - source < 0.003)), 0.0,
+                      weight)
     target = signed_log(current)
     low = np.minimum(drain, source)
     span = (float(low.min()), float(low.max()))
     free = [name for name in PARAMETERS if not (name in BODY_TERMS and np.ptp(low) < 0.1)]
     index = [PARAMETERS.index(name) for name in free]
 
-    # Starts at three thresholds, the best kept
-    peak = np.argmax(np.abs(current))
+    # Starts at three thresholds, the best kept; the subthreshold slope and
+    # current from a straight line through the subthreshold points, and the
+    # junction from the points that carry it alone
+    start = np.array([0.0, 0.0, 1.3, 0.02, 0.2, 0.0, 0.0, 0.0, -40.0])
+    weak = (np.abs(current) > 1e-14) & (np.abs(current) < 1e-8) & (np.abs(drain - source) > 0.05)
+    if weak.sum() > 5 and np.ptp(gate[weak] - low[weak]) > 0.05:
+        slope, intercept = np.polyfit(gate[weak] - low[weak], np.log(np.abs(current[weak])), 1)
+        start[2] = np.clip(1 / (slope * thermal), 1.05, 2.5) if slope > 0 else 1.3
+        start[0] = intercept
+    else:
+        peak = np.argmax(np.abs(current))
+        start[0] = np.log(abs(current[peak]) + 1e-30) - (gate[peak] - low[peak]) / (1.3 * thermal)
+    alone = (drain == source) & (drain > 3 * thermal) & (current > 0)
+    if alone.any():
+        start[-1] = np.median(np.log(current[alone] / (1 - np.exp(-drain[alone] / thermal))))
+    start = np.clip(start, LOWER + 1e-6, UPPER - 1e-6)
     best = None
     for vt in START_VT:
-        start = np.array([0.0, vt, 1.3, 0.02, 0.2, 0.0, 0.0, 0.0, -40.0])
-        start[0] = np.log(abs(current[peak]) + 1e-30) - (gate[peak] - low[peak]) / (1.3 * thermal)
-        start[0] = np.clip(start[0], LOWER[0] + 1, UPPER[0] - 1)
+        start[1] = vt
         trial = start.copy()
 
         def residual(values):
