@@ -88,6 +88,8 @@ at the code of the committed trim table.
 | Hold SVNM of the drawn cell alone, nominal | five corners, 1.62 V | 504 mV (sf) | 400 mV | extracted cell | CI (signoff/bitcell.toml) |
 | Sleep SVNM at the trimmed code, each sample on its own footer alone, worst of 0 and 70 C, 40 samples | tt, ss, ff, sf, fs, 1.62 V | 94.7, 93.5, 76.7, 114.5, 163.2 mV | 60 mV | extracted cell | CI (retention) |
 | The same at 1.98 V, 40 samples, at the chip's VRET (before the footer-alone testbench) | tt, ss, ff, sf, fs, 1.98 V | 166.8, 167.3, 150.5, 184.4, 234.9 mV | 60 mV | extracted cell | `signoff sim signoff/madkeep.toml retention --at vdd=1.98 --samples 40 -j 6`, at ef61d48, recorded |
+| Sleep SVNM of the retention model against the retention testbench's N-curves of the nominal cell, VRET 0.1 to 0.5 V in 0.1 V steps (model_agreement) | tt, ss, ff, sf, fs, 1.62 V, 0 and 70 C | 6.6 mV worst (ss, 70 C) | 25 mV | extracted cell | `signoff sim signoff/madkeep.toml model --corner C --samples 0 --at vdd=1.62 --at temp=T` at a0e8348, each point, recorded |
+| VRET of the model's footer balance against the footer alone, every code (own row model_footer) | tt, ss, ff, sf, fs, 1.62 V, 0 and 70 C | 4.03 mV worst (tt, 70 C) | 10 mV | schematic footer | the same runs |
 | StrongARM input offset, sigma of 40 samples / noise, a .noise estimate | ss, 70 C | 19.7 mV / 4.4 mV rms | | schematic | unit testbenches, recorded |
 | Transistors in the macro | | 3,980 | 4,000 (budget) | | python3 scripts/count_devices.py |
 
