@@ -505,3 +505,47 @@ Gear deck, and took 394.0 and 388.7 s against 404.9 and 391.5 s side by side. A 
 3% lies within the spread of the load, so the testbench was left unchanged. These were scratch
 runs of `signoff sim` with the netlist of 2cb0f91 (extracted bitcell with schematic periphery),
 with up to seven ngspice runs sharing the machine.
+
+38. Retention model fits that missed the N-curve
+================================================
+
+The first fits of the model's devices weighted every point of the DC sweeps alike, and most
+of those points lay at biases that a sleeping cell never sees. The model's sleep SVNM then
+missed the transistor N-curve of the extracted cell by 27.8 mV at ss, 70 C, 1.62 V. Five
+changes brought every point of model_agreement within 7 mV: the sweeps are weighted towards
+the settled sleep bias, the body effect is a polynomial centred in the swept range and held
+flat beyond it, the junctions of the pass devices come from a sweep with drain and source
+tied, the junctions of the footer's inner stack nodes (about a tenth of the bleed current at
+70 C) are in the balance, and sweep points at reversed drain bias are left out of the fits.
+These were runs of the model testbench with `signoff sim`, at every corner at 0 and 70 C.
+
+39. The transistor reference of the model near the retention edge
+=================================================================
+
+Where the cell is barely bistable, the retention testbench's sweep, which starts 5 mV below
+VVSS, and its zero tolerance gave noise crossings at ss, 0 C, 0.1 V. The model testbench's own
+transistor reference starts 50 mV below VVSS and treats currents under 3 aA as zero, so that
+both the model's curve and the transistors' are read by the same rule.
+
+40. The controller testbench's early wake after the model's tables
+==================================================================
+
+The early-wake case shortened the model's settling time by the same factor as the wait and
+then multiplied it by ten, which put it above the shortened wait only while the stand-in
+tables carried a settling time of 10 ms. The retention model gives about 1.1 ms at tt, so the
+case no longer woke early. The case now keeps the model's full settling time against the
+shortened wait of 20 us.
+
+41. The model's trim code against the corner chip at tt
+=======================================================
+
+At 27 C and 1.62 V the model's search keeps code 1 at tt (VRET 239 mV), where the corner chip
+on transistors loses 143 of its 512 bits, so the model's code is 3 against the chip's 4. The
+model's nominal N-curve agrees with the transistors within a few millivolts there, and twelve
+transistor cells with their own mismatch, in scratch runs of the retention deck, all kept both
+states at 239 mV. The difference lies in how a cell of the whole sleeping chip is judged (its
+stored sign with at least half of VRET across it, at the array's operating point) against the
+model's loss probability from a linear Gaussian spread of the retention edge, which a
+100-sample Monte Carlo of the model itself puts low in the tail (0.3% against about 1.5% at
+0.239 V). The trim testbench prints the difference at every corner, and the trimmed codes of
+the macro stay those of the transistor search.
