@@ -43,9 +43,9 @@ def run(corner, temp):
                  "--samples", "0", "--at", f"vdd={VDD}", "--at", f"temp={temp}",
                  "--out", str(out.relative_to(ROOT))]
     subprocess.run(arguments, cwd=ROOT, check=True, capture_output=True)
-    logs = sorted((out / "spec" / "model").glob("**/run.log"))
+    logs = sorted((out / "spec" / "model").glob("**/command.log"))
     if len(logs) != 1:
-        raise SystemExit(f"{out}: {len(logs)} run logs, one expected")
+        raise SystemExit(f"{out}: {len(logs)} command logs, one expected")
     return figures(logs[0].read_text(), ["svnm_error_mv", "footer_error_mv", "edge_q_mv",
                                          "edge_qb_mv", "edge_sigma_q_mv", "edge_sigma_qb_mv"])
 
