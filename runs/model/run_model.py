@@ -46,8 +46,7 @@ def run(corner, temp):
     logs = sorted((out / "spec" / "model").glob("**/command.log"))
     if len(logs) != 1:
         raise SystemExit(f"{out}: {len(logs)} command logs, one expected")
-    return figures(logs[0].read_text(), ["svnm_error_mv", "footer_error_mv", "edge_q_mv",
-                                         "edge_qb_mv", "edge_sigma_q_mv", "edge_sigma_qb_mv"])
+    return figures(logs[0].read_text(), ["svnm_error_mv", "footer_error_mv"])
 
 
 def svnm_points(values):
@@ -63,10 +62,22 @@ def svnm_points(values):
     return sorted(rows)
 
 
+def edges(values):
+    """Retention edge and its sigma in mV of each stored value that has one.
+
+    A side whose state survives down to the lowest VRET swept has no edge and
+    prints none.
+    """
+    found = {side: (values[f"edge_{side}_mv"], values[f"edge_sigma_{side}_mv"])
+             for side in ("q", "qb") if f"edge_{side}_mv" in values}
+    if not found:
+        raise SystemExit("a model run printed no retention edge")
+    return found
+
+
 def lost_fraction(vret_mv, values):
     """Model probability that a stored bit is lost, the worse stored value."""
-    return max(norm.sf((vret_mv - values[f"edge_{side}_mv"]) / values[f"edge_sigma_{side}_mv"])
-               for side in ("q", "qb"))
+    return max(norm.sf((vret_mv - edge) / sigma) for edge, sigma in edges(values).values())
 
 
 def main():
@@ -95,10 +106,13 @@ def main():
         "|---|---|---|---|---|---|",
     ]
     for (corner, temp), values in results.items():
+        found = edges(values)
+        edge = " / ".join(f"{found[side][0]:.1f}" if side in found else "none"
+                          for side in ("q", "qb"))
+        sigma = " / ".join(f"{found[side][1]:.1f}" if side in found else ".."
+                           for side in ("q", "qb"))
         lines.append(f"| {corner} | {temp} | {values['svnm_error_mv']:.1f} | "
-                     f"{values['footer_error_mv']:.2f} | {values['edge_q_mv']:.1f} / "
-                     f"{values['edge_qb_mv']:.1f} | {values['edge_sigma_q_mv']:.1f} / "
-                     f"{values['edge_sigma_qb_mv']:.1f} |")
+                     f"{values['footer_error_mv']:.2f} | {edge} | {sigma} |")
     (ROOT / "runs" / "model" / "model.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
