@@ -235,11 +235,11 @@ VRET at every code (schematic footer, extracted cell, 27 C, 1.62 V).
 
 .. include:: trim_values.rst
 
-.. figure:: vret_code.png
+.. figure:: vret_code_model.png
    :width: 70%
 
-   VRET against code at every corner, 27 C, 1.62 V: the corner chip on transistors (trim
-   table) and the retention model.
+   VRET against code at every corner, 27 C, 1.62 V: the corner chip on transistors (markers,
+   the trim table) and the retention model (lines, runs/model/run_model.py).
 
 6.4 Trim controller
 -------------------
@@ -289,14 +289,36 @@ is left out. The two power domains are logical only: the flow places one domain.
 7. Retention model
 ==================
 
-madkeep/model.py predicts retention from device currents fitted at each corner. Its figures
-are marked "model" throughout.
+madkeep/model.py predicts retention from device currents that it fits at each corner and
+temperature, from DC sweeps of every device kind and size of the cell and the footer that it
+simulates itself through the corner's models. Each device follows a compact EKV form with
+body effect and DIBL. The cell's sleep N-curve is solved from those currents by Kirchhoff's
+law at the storage nodes, and SVNM is taken from it by the same extractor as from a
+transistor curve. A Pelgrom coefficient per device kind comes from mismatch copies in one
+deck, and the model's own sensitivities carry it to the retention edge, the VRET at which a
+side's SVNM reaches zero. A stored bit is lost when VRET falls below its own cell's edge, so
+the bit-failure probability is a normal tail of the distance from the edge in units of its
+spread. VVSS is the root of the footer's current balance (bleed and array leakage against
+clamp and switch leakage), and its rise after sleep entry follows from the quasi-static
+capacitance of the footer and array, so the model also gives the settling time and the VVSS
+reached after the trim's 20 ms wait.
+
+Three rows hold the model to the transistors. Row model_agreement compares its sleep SVNM
+with transistor N-curves of the extracted cell at five VRETs from 0.1 to 0.5 V, at every
+corner, 1.62 V, 0 and 70 C (limit 25 mV). Row model_footer compares its VRET with the
+transistor footer alone at every code at the same points, and row model_vvss with the corner
+chip's sleeping array and footer at every code at 27 C (limit 10 mV each). The model drives
+the controller's trim search in its testbench (row trim_search), and its own code is printed
+beside the transistor search of each corner chip. At tt the model keeps code 1, where the
+corner chip loses 143 bits, so its code is one below the chip's. The macro's trimmed codes are
+those of the transistor search.
 
 .. figure:: retention_model.png
    :width: 90%
 
-   Sleep SVNM and bit-failure probability against VRET at 0, 27 and 70 C, typical corner,
-   1.62 V: the model and transistor N-curves of the extracted cell.
+   Sleep SVNM of the nominal cell and bit-failure probability against VRET at 0, 27 and 70 C,
+   typical corner, 1.62 V: the model (lines), transistor N-curves of the extracted cell and the
+   corner chip's lost bits at 27 C (markers), runs/model/run_model.py.
 
 8. Layout
 =========

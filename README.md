@@ -244,8 +244,9 @@ the macro (benches/ctrl/macro_model.sv), which reads the bits lost at each code 
 and reports every protocol fault. A table holds comment lines (#), a line `settle_ns N` and
 eight lines `code lost_checkerboard lost_inverse`. A sleep of at least settle_ns loses bits
 by the fixed rule given in the model, and a shorter one keeps every bit. The five corner
-tables are stand-ins, written from the trim table's lost bits split evenly between the two
-patterns. The typical corner runs at the full wait, and the other searches divide the wait
+tables are the retention model's, for the corner chip at 27 C and 1.62 V, written by
+scripts/gen_ctrl_tables.py from the trim testbench, which writes the same table for each run
+of trimctl. The typical corner runs at the full wait, and the other searches divide the wait
 and settle_ns by 1000. The bench's own copy of madkeep.trim.decide gives every expected code
 and flag, and the cases are listed in the table below.
 
