@@ -196,7 +196,9 @@ array. trimctl performs it as follows.
 2. Start at code 7.
 3. Write the checkerboard into all 16 words. The cell of word a and bit j holds 1 where
    a + j is odd.
-4. Assert sleep for 20 ms, twice the slowest settling time of VVSS at 27 C.
+4. Assert sleep for 20 ms. VVSS settles within 10 mV in at most 4.3 ms at 27 C (ss, the
+   retention model, benches/ctrl/tables/ss.txt), so the wait is more than twice the slowest
+   settling.
 5. Release sleep, wait at least 20 ns, and read all 16 words. Any wrong bit fails the code.
 6. Repeat steps 3 to 5 with the inverse pattern.
 7. If the code kept every bit of both patterns and is above 0, step down one code and go to

@@ -37,13 +37,17 @@ it. A row that is not built yet is listed in signoff/pending.
    * - R3
      - trimctl's outputs fall with its supply, sleep goes low and a clock glitch writes garbage.
      - high
-     - Always-on isolation of every trimctl output into the macro.
-     - ctrl bench and reset test (pending, trimctl not built).
+     - Always-on isolation of every trimctl output into the macro (trimctl_aon), holding sleep
+       at 1 and every other pin at 0 while the switched part is powered down.
+     - ctrl testbench (power-down during a sleep and during reads, then power-up and a new
+       search), reset test; rows ctrl_bench and ctrl_reset.
    * - R4
      - A trim register reset to 0, or a search at 1.98 V, gives a code that loses bits.
      - high
-     - Trim only in production at 1.62 V and 27 C; power-on value 7.
-     - ctrl bench and the datasheet's trim procedure (pending).
+     - Trim only in production at 1.62 V and 27 C, in test mode; an always-on trim register
+       with power-on value 7, loaded from the system's nonvolatile store.
+     - ctrl testbench (power-on value, nvm_load, no search without test mode); the datasheet's
+       trim procedure; row ctrl_bench.
    * - R5
      - A short sleep passes a drift test while VVSS is still far below its operating point.
      - medium-high
@@ -51,7 +55,9 @@ it. A row that is not built yet is listed in signoff/pending.
        and prints VVSS at the end of each sleep against the DC operating point of the sleeping
        array and footer at the same condition.
      - macro_trim testbench (vvss_gap_mv against the DC operating point of the sleeping array
-       and footer at the row's condition); row sleep_settled.
+       and footer at the row's condition); row sleep_settled. trimctl waits 20 ms, more than
+       twice the model's slowest settling at 27 C (4.3 ms at ss), and the model judges each
+       code at the VVSS reached then; the ctrl testbench's early-wake case.
    * - R6
      - Every run of the rows together costs several times the CI budget.
      - high
@@ -67,7 +73,8 @@ it. A row that is not built yet is listed in signoff/pending.
      - A guard added to code 6 wraps to code 0.
      - medium
      - Saturate at 7 and raise a clip flag.
-     - ctrl bench (pending, trimctl not built).
+     - ctrl testbench's clip case (row ctrl_bench), which catches the planted fault
+       tests/faults/trimctl_guard_no_saturate.patch.
    * - R9
      - Kickback of sixteen StrongARMs dips the shared vref and a 0 reads as 1.
      - medium
