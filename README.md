@@ -133,7 +133,8 @@ fault (tests/faults/bitcell_read_gate_open.patch) by LVS.
 ## 5. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the PDK, ngspice, Magic, KLayout,
-Netgen, signoff, and OpenROAD-flow-scripts (at $FLOW_HOME, with OpenROAD and Yosys) installed:
+Netgen, Icarus Verilog, signoff, and OpenROAD-flow-scripts (at $FLOW_HOME, with OpenROAD and
+Yosys) installed:
 
 | Command | What it does |
 |---|---|
