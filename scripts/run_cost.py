@@ -18,7 +18,9 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # Change times, because a copy that keeps its source's modification time
+    # (the flow's RTL) would stretch the span back to the checkout
+    times = [path.stat().st_ctime for path in folder.rglob("*") if path.is_file()]
     if len(times) < 2:
         raise SystemExit(f"{folder}: fewer than two files, no span")
     return max(times) - min(times)

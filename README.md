@@ -159,36 +159,45 @@ in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the parts of the specification that are not built yet.
 
-A run of .ci/run on a clean clone of commit eac3e0f with an empty HOME, on an 8-core, 24 GB
-machine, took 46.5 minutes of wall time and 268.3 core-minutes (263.2 user, 5.2 system,
+A run of .ci/run on a clean clone of commit d7fd436 with an empty HOME, on an 8-core, 24 GB
+machine, took 71.9 minutes of wall time and 379.7 core-minutes (372.2 user, 7.5 system,
 children included, as .ci/run prints them), with signoff run at six parallel jobs, the number
-that memory allows for whole-macro transients of 2.8 GB. It ended SIGNOFF PASS for
-signoff/bitcell.toml and SIGNOFF OPEN for signoff/madkeep.toml, with every open row in
-signoff/pending. A second clean-clone run, of commit 7daa87c, gave the same figures in 51.3
-minutes and 293.7 core-minutes, so the cost varies by about a tenth with how the runs share
-the machine. The run before these changes (commit 5217455) took 79.5 minutes and 393
-core-minutes. The budget of the plan is 180 core-minutes, which three recorded attempts on
-the cost (design notes 33, 34 and 37) have not reached.
+that memory allows for whole-macro transients of 2.8 GB. It ended SIGNOFF PASS for both
+signoff/bitcell.toml and signoff/madkeep.toml, every row met and the three planted faults of
+madkeep caught. Earlier clean-clone runs, before the model, the controller and the flow, took
+268.3 and 293.7 core-minutes (eac3e0f, 7daa87c), and the run before the testbenches were made
+to stand alone 393 (5217455). The budget of the plan is 200 core-minutes with the model and the
+controller, which three recorded attempts on the cost (design notes 33, 34 and 37) have not
+reached.
 
-The table gives the cost of every testbench in that run, from its run folders
-(`python3 scripts/run_cost.py build/signoff/madkeep`). A run's seconds are the span of its
-folder's files, each run being one ngspice thread at a time with six runs sharing the machine.
-The bitcell configuration, pytest and the layout take about one core-minute more.
+The table gives the cost of every testbench in the run of d7fd436, from its run folders
+(`python3 scripts/run_cost.py build/signoff/madkeep`). A run's seconds are the span of the
+change times of its folder's files, each run being one ngspice thread at a time with six runs
+sharing the machine (the flow uses two cores). The bitcell configuration, pytest and the layout
+take about one core-minute more.
 
 | Testbench | Rows | Runs | Seconds a run, median (range) | Core-minutes |
 |---|---|---|---|---|
-| macro_trim | function, sleep_settled, wake_vvss | 20 | 482 (429 to 567) | 161.4 |
-| readpath | read_margin, read_margin_vref_lo, read_margin_vref_hi, read_swing | 160 | 10 (8 to 14) | 28.5 |
-| retention | retention_svnm | 200 | 6 (4 to 13) | 21.5 |
-| trim | weakest_code, trim_table, footer_alone | 5 | 178 (147 to 336) | 18.9 |
-| write | write_time, write_bump | 81 | 7 (5 to 12) | 10.1 |
-| macro | function_typ | 1 | 422 | 7.0 |
-| ncurve | hold_svnm | 200 | 2 (1 to 3) | 6.3 |
-| sleep_pattern | sleep_data_spread | 2 | 123 (105 to 140) | 4.1 |
-| access | read_access | 2 | 120 (119 to 121) | 4.0 |
-| access, planted replica fault | read_access | 2 | 107 (106 to 108) | 3.6 |
-| sleep_trim | sleep_current | 1 | 83 | 1.4 |
-| all | | 674 | | 266.8 |
+| macro_trim | function, sleep_settled, wake_vvss | 20 | 594 (546 to 695) | 199.1 |
+| readpath | read_margin, read_margin_vref_lo, read_margin_vref_hi, read_swing | 160 | 16 (11 to 24) | 44.1 |
+| trim | weakest_code, trim_table, footer_alone, model_vvss, trim_search | 5 | 274 (193 to 472) | 26.5 |
+| trim, planted footer fault | weakest_code | 5 | 217 (203 to 607) | 27.1 |
+| retention | retention_svnm | 200 | 7 (5 to 12) | 25.4 |
+| write | write_time, write_bump | 81 | 11 (7 to 19) | 15.2 |
+| macro | function_typ | 1 | 521 | 8.7 |
+| model | model_agreement, model_footer | 10 | 38 (32 to 46) | 6.3 |
+| ncurve | hold_svnm | 200 | 2 (1 to 3) | 5.7 |
+| access, planted replica fault | read_access | 2 | 156 (155 to 157) | 5.2 |
+| access | read_access | 2 | 145 (140 to 150) | 4.8 |
+| sleep_pattern | sleep_data_spread | 2 | 135 (121 to 148) | 4.5 |
+| flow | flow_violations, flow_setup, flow_hold | 1 | 136 | 2.3 (wall time) |
+| sleep_trim | sleep_current | 1 | 104 | 1.7 |
+| ctrl, and its planted fault | ctrl_bench, ctrl_reset | 1 + 1 | 8 and 9 | 0.3 |
+| all | | 692 | | 376.9 |
+
+Every testbench took longer than in the run of eac3e0f (macro_trim 594 s against 482 s a run),
+because the trim testbench's model fits, the flow and the planted footer fault now share the
+machine with the whole-macro transients.
 
 The whole-macro transient is most of the cost. A macro_trim run spends about 15 s on the
 corner chip's sleeping operating point and the rest on the transient: about 5 s to the first
@@ -198,9 +207,9 @@ rejected by the truncation-error control (design notes 33 and 37, scratch runs a
 Each run holds 2.8 GB, and six at once slow one another: the same transient took 430 to 465 s
 of analysis with four or five such runs sharing the machine and about 15 minutes with seven.
 
-A 2-core machine runs two jobs at a time, so the two runs give it about 134 to 147 minutes,
-over CI's 120. Fewer runs sharing the memory should make each run somewhat faster there, but that was
-not measured.
+A 2-core machine runs two jobs at a time, so the run of d7fd436 would take it about 190
+minutes, over CI's 120. Fewer runs sharing the memory should make each run somewhat faster
+there, but that was not measured.
 
 ## 6. Trim controller
 
