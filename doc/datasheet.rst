@@ -114,7 +114,8 @@ the sense amplifiers are disabled and q is low. The footer switch turns off, and
 until the bleed and the enabled clamp legs carry the same current. The array's own leakage is
 a small addition, so the settled VVSS moves by less than a millivolt with the stored data.
 VVSS settles within 10 mV of its operating point in under 10 ms at every corner (the slowest
-is ss at 0 C, 7.6 ms at the trimmed code). Clock edges are not allowed in sleep.
+is ss at 0 C, 7.6 ms at the trimmed code, in the footer design run runs/vret/vret.md).
+Clock edges are not allowed in sleep.
 
 3.4 Wake
 --------
