@@ -543,9 +543,10 @@ At 27 C and 1.62 V the model's search keeps code 1 at tt (VRET 239 mV), where th
 on transistors loses 143 of its 512 bits, so the model's code is 3 against the chip's 4. The
 model's nominal N-curve agrees with the transistors within a few millivolts there, and twelve
 transistor cells with their own mismatch, in scratch runs of the retention deck, all kept both
-states at 239 mV. The difference lies in how a cell of the whole sleeping chip is judged (its
-stored sign with at least half of VRET across it, at the array's operating point) against the
-model's loss probability from a linear Gaussian spread of the retention edge, which a
-100-sample Monte Carlo of the model itself puts low in the tail (0.3% against about 1.5% at
-0.239 V). The trim testbench prints the difference at every corner, and the trimmed codes of
+states at 239 mV. The difference was not traced. Two causes are open: how a cell of the whole
+sleeping chip is judged (its stored sign with at least half of VRET across it, at the array's
+operating point reached from the nodesets of its stored value, which for a barely bistable
+cell may land on the other state), and the model's loss probability from a linear Gaussian
+spread of the retention edge, which a 100-sample Monte Carlo of the model itself puts low in
+the tail (0.3% against about 1.5% at 0.239 V). The trim testbench prints the difference at every corner, and the trimmed codes of
 the macro stay those of the transistor search.
