@@ -548,5 +548,5 @@ sleeping chip is judged (its stored sign with at least half of VRET across it, a
 operating point reached from the nodesets of its stored value, which for a barely bistable
 cell may land on the other state), and the model's loss probability from a linear Gaussian
 spread of the retention edge, which a 100-sample Monte Carlo of the model itself puts low in
-the tail (0.3% against about 1.5% at 0.239 V). The trim testbench prints the difference at every corner, and the trimmed codes of
-the macro stay those of the transistor search.
+the tail (0.3% against about 1.5% at 0.239 V). The trim testbench prints the difference at
+every corner, and the trimmed codes of the macro stay those of the transistor search.
