@@ -34,35 +34,9 @@ def transistor_svnm(header, netlist, folder, temp, vret):
     follows the retention testbench's rules.
     """
     folder = Path(folder)
-    for side in ncurve.SIDES:
-        for setting, stepping in retention.SETTINGS.items():
-            text = retention.DECK.format(temp=temp, vret=vret, step=f"{retention.STEP_MV}m",
-                                         side=side, below=model.CURVE_BELOW,
-                                         above=retention.ABOVE_V, setting=setting,
-                                         stepping=stepping)
-            bench.run(bench.render(text, header, netlist), folder, f"ncurve_{side}_{setting}")
-    return min(side_svnm(folder, side) for side in ncurve.SIDES)
-
-
-def side_svnm(folder, side):
-    found = {}
-    for setting in retention.SETTINGS:
-        voltage, current = ncurve.read_curve(folder / f"ncurve_{side}_{setting}.dat")
-        if ncurve.isolated_points(current).size:
-            print(f"# {folder.name}, side {side}, {setting}: isolated point, curve dropped")
-            continue
-        relative = model.curve_relative(current)
-        count = len(ncurve.crossings(voltage, current, relative))
-        if count == 1:
-            found[setting] = 0.0
-        elif count == 3:
-            found[setting] = ncurve.margins(voltage, current, relative).svnm_mv
-    if not found:
-        raise ncurve.CurveError(f"{folder}: side {side}: no solver setting gave a curve with "
-                                "one or three zero crossings")
-    if max(found.values()) - min(found.values()) > retention.AGREE_MV:
-        raise ncurve.CurveError(f"{folder}: side {side}: settings disagree: {found}")
-    return min(found.values())
+    retention.sweep(header, netlist, folder, temp, vret, below=model.CURVE_BELOW)
+    return min(retention.side_svnm(folder, side, model.curve_relative)[0]
+               for side in ncurve.SIDES)
 
 
 def footer_alone(header, netlist, folder, temp, vdd):

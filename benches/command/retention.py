@@ -66,11 +66,21 @@ wrdata ncurve_{side}_{setting}.dat iin
 """
 
 
-def side_svnm(directory, side):
+def sweep(header, netlist, folder, temp, vret, below=BELOW_V):
+    """Sleep N-curves of both sides with both solver settings, into folder."""
+    for side in ncurve.SIDES:
+        for setting, stepping in SETTINGS.items():
+            text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side,
+                               below=below, above=ABOVE_V, setting=setting, stepping=stepping)
+            bench.run(bench.render(text, header, netlist), folder, f"ncurve_{side}_{setting}")
+
+
+def side_svnm(directory, side, relative=lambda current: RELATIVE):
     """SVNM of one side in mV from both solver settings.
 
     A setting whose curve has an isolated point, or does not cross zero once or
-    three times, failed; where both succeed they must agree.
+    three times, failed; where both succeed they must agree. relative gives
+    the zero tolerance of a curve from its currents.
     """
     found = {}
     for setting in SETTINGS:
@@ -80,11 +90,12 @@ def side_svnm(directory, side):
             print(f"# side {side}, {setting}: no solution at {voltage[isolated[0]]:.5f} V, "
                   "curve dropped")
             continue
-        count = len(ncurve.crossings(voltage, current, RELATIVE))
+        tolerance = relative(current)
+        count = len(ncurve.crossings(voltage, current, tolerance))
         if count == 1:
             found[setting] = 0.0
         elif count == 3:
-            found[setting] = ncurve.margins(voltage, current, RELATIVE).svnm_mv
+            found[setting] = ncurve.margins(voltage, current, tolerance).svnm_mv
     if not found:
         raise ncurve.CurveError(f"{directory}: side {side}: no solver setting gave a curve with "
                                 "one or three zero crossings")
@@ -115,12 +126,7 @@ def main():
     for temp in TEMPERATURES:
         vret = vrets[float(temp)]
         folder = directory / f"ncurve_{temp}c"
-        for side in ncurve.SIDES:
-            for setting, stepping in SETTINGS.items():
-                text = DECK.format(temp=temp, vret=vret, step=f"{STEP_MV}m", side=side,
-                                  below=BELOW_V, above=ABOVE_V, setting=setting,
-                                  stepping=stepping)
-                bench.run(bench.render(text, header, netlist), folder, f"ncurve_{side}_{setting}")
+        sweep(header, netlist, folder, temp, vret)
         results[temp], sides = sleep_svnm(folder)
         for side, (margin, used) in sides.items():
             print(f"# {temp} C, side {side}: {margin:.1f} mV from {' and '.join(used)}")
