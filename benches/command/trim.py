@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,42 +13,21 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from madkeep import bench, model, trim  # noqa: E402
+from madkeep import bench, icarus, model, trim  # noqa: E402
 
 TEMPERATURES = (0, 27, 70)
 
 # trimctl in Icarus against the behavioural macro, at the full sleep wait
-RTL = bench.ROOT / "rtl"
-CTRL = bench.ROOT / "benches" / "ctrl"
 CTRL_FILES = ("macro_model.sv", "trim_run.sv")
 CTRL_FIGURES = ("ctl_code", "ctl_lowest", "ctl_clip", "ctl_zero_keeps", "ctl_seven_loses")
+CTRL_FAILURE = re.compile(r"\berror\b|\bsorry\b", re.I)
 ICARUS_SECONDS = 120
-
-
-def icarus(command, directory, log):
-    """Runs one Icarus step; any error or a non-zero exit fails the bench."""
-    try:
-        result = subprocess.run(command, cwd=directory, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=ICARUS_SECONDS)
-    except FileNotFoundError:
-        raise bench.BenchError(f"{command[0]} not found") from None
-    except subprocess.TimeoutExpired:
-        raise bench.BenchError(f"{command[0]} ran past {ICARUS_SECONDS} s") from None
-    (directory / log).write_text(result.stdout)
-    if result.returncode != 0 or re.search(r"\berror\b|\bsorry\b", result.stdout, re.I):
-        raise bench.BenchError(f"{command[0]} failed, see {log}")
-    return result.stdout
 
 
 def controller(table, directory):
     """trimctl's code and flags from one search against the model's table."""
-    sources = sorted(str(path) for path in RTL.glob("*.sv"))
-    if not sources:
-        raise bench.BenchError(f"no SystemVerilog in {RTL}")
-    sources += [str(CTRL / name) for name in CTRL_FILES]
-    icarus(["iverilog", "-g2012", "-s", "trim_run", "-o", "trim_run.vvp", *sources], directory,
-           "trim_run_compile.log")
-    output = icarus(["vvp", "-n", "trim_run.vvp", f"+table={table}"], directory, "trim_run.log")
+    output = icarus.simulate(directory, "trim_run", CTRL_FILES, [f"+table={table}"],
+                             ICARUS_SECONDS, CTRL_FAILURE)
     values = bench.figures(output, CTRL_FIGURES)
     return {name: int(values[name]) for name in CTRL_FIGURES}
 
@@ -90,7 +68,8 @@ def main():
     # search, and trimctl driven by the model's table
     fitted = model.fit(header, netlist, Path(directory) / "model", temp=trim.TRIM_TEMP,
                        vdd=trim.TRIM_VDD, corner=settings["corner"])
-    vret_errors = {code: max(abs(fitted.vret(code) - points[(pattern, code)].vret)
+    model_vrets = {code: fitted.vret(code) for code in trim.CODES}
+    vret_errors = {code: max(abs(model_vrets[code] - points[(pattern, code)].vret)
                              for pattern in trim.PATTERNS) for code in trim.CODES}
     search = fitted.search()
     table = Path(directory) / "model_table.txt"
@@ -113,7 +92,7 @@ def main():
         print(f"vret_footer_{temp}c_mv = {1e3 * alone[float(temp)]:.2f}")
     print(f"footer_gap_mv = {1e3 * max(gaps.values()):.3f}")
     for code in trim.CODES:
-        print(f"model_vret_{code}_mv = {1e3 * fitted.vret(code):.2f}")
+        print(f"model_vret_{code}_mv = {1e3 * model_vrets[code]:.2f}")
     print(f"model_vvss_error_mv = {1e3 * max(vret_errors.values()):.3f}")
     print(f"model_code = {search.code}")
     print(f"model_lowest = {search.lowest}")
@@ -128,6 +107,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.BenchError, trim.TrimError, model.ModelError) as error:
+    except (bench.BenchError, icarus.IcarusError, trim.TrimError, model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)
