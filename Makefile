@@ -12,6 +12,16 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ {jobs = int($$2 / 4000000); \
           if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
+# jemalloc is the memory allocator of every tool that signoff starts. ngspice
+# copies the kit's binned model cards for every device it expands, and with the
+# system allocator its device and capacitor records land scattered among those
+# cards over 2.8 GB; jemalloc keeps records of one size together. The
+# whole-macro transient runs 1.6 times faster with the same output to the last
+# printed digit (design note 42).
+JEMALLOC := $(firstword $(wildcard /usr/lib/*/libjemalloc.so.2 /usr/lib/libjemalloc.so.2 \
+                                   /usr/local/lib/libjemalloc.so.2))
+ALLOC = LD_PRELOAD=$(or $(JEMALLOC),$(error libjemalloc.so.2 not found: install libjemalloc2))
+
 .PHONY: all deps netlists layout macro test pending clean
 
 all: macro
@@ -40,12 +50,12 @@ layout:
 
 # Main job: the whole macro at the typical corner
 macro: deps layout
-	signoff sim signoff/madkeep.toml macro --corner tt --samples 0
+	$(ALLOC) signoff sim signoff/madkeep.toml macro --corner tt --samples 0
 
 # Tests: the extractor's own tests, then every configuration whole
 test: deps layout
 	$(PYTHON) -m pytest -q
-	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+	@for config in $(CONFIGS); do $(ALLOC) signoff run -j $(JOBS) $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
 pending:
