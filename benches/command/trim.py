@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# trim.py          transistor trim search of the corner chip
+# trim.py          weakest code of the corner chip, and trimctl on the model
 # ------------------------------------------------------------------------------
+# The bits that the corner chip loses at code 0 (27 C, 1.62 V, both patterns),
+# and trimctl in Icarus driven by the table of the model fitted to the corner,
+# against the model's own search. The transistor search of all eight codes is
+# chip_search, so that a planted circuit fault aimed at this short testbench
+# reruns two operating points and a fit rather than the whole search.
 
 import os
 import re
@@ -15,7 +20,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from madkeep import bench, icarus, model, trim  # noqa: E402
 
-TEMPERATURES = (0, 27, 70)
+WEAKEST = 0
 
 # trimctl in Icarus against the behavioural macro, at the full sleep wait
 CTRL_FILES = ("macro_model.sv", "trim_run.sv")
@@ -37,40 +42,20 @@ def main():
     header, netlist, directory = settings["header"], settings["netlist"], settings["directory"]
     entry = trim.table_entry(settings["corner"])
 
-    # Every code of both patterns at 27 C, 1.62 V
-    points = trim.solve(header, netlist, trim.TRIM_TEMP, trim.TRIM_VDD, trim.CODES,
-                        workdir=directory, name="search", stop=False)
-    result = trim.decide(points)
-    weakest = sum(len(points[(pattern, 0)].lost) for pattern in trim.PATTERNS)
-    errors = sum((result.code != entry.code, result.lowest != entry.lowest,
-                  result.clipped != entry.clipped))
+    # The weakest code, both patterns, at 27 C, 1.62 V
+    points = trim.solve(header, netlist, trim.TRIM_TEMP, trim.TRIM_VDD, (WEAKEST,),
+                        workdir=directory, name="weakest", stop=False)
+    for pattern in trim.PATTERNS:
+        value = points[(pattern, WEAKEST)]
+        if not value.resolved:
+            how = ("came from ngspice's transient fallback" if value.fallback else
+                   f"residual {value.residual_pa:.3g} pA against footer {value.footer_pa:.3g} pA")
+            raise trim.TrimError(f"{pattern} code {WEAKEST} is unresolved: {how}")
+    weakest = sum(len(points[(pattern, WEAKEST)].lost) for pattern in trim.PATTERNS)
 
-    # The chip at the table's code at the other temperatures
-    others = trim.solve(header, netlist, codes=(entry.code,), workdir=directory, name="chip",
-                        conditions=[(temp, trim.TRIM_VDD) for temp in TEMPERATURES
-                                    if temp != trim.TRIM_TEMP], stop=False)
-    chip = {}
-    for temp in TEMPERATURES:
-        for pattern in trim.PATTERNS:
-            if temp == trim.TRIM_TEMP:
-                value = points[(pattern, entry.code)]
-            else:
-                value = others[(float(temp), trim.TRIM_VDD, pattern, entry.code)]
-            chip[(temp, pattern)] = value.vret
-
-    # Footer alone of the same chip at that code
-    alone = trim.footer_vret(header, netlist, TEMPERATURES, trim.TRIM_VDD, entry.code,
-                             workdir=directory, name="footer", chip=True)
-    gaps = {temp: max(abs(alone[float(temp)] - chip[(temp, pattern)]) for pattern in trim.PATTERNS)
-            for temp in TEMPERATURES}
-
-    # The model at 27 C, 1.62 V: VRET at every code against the chip, its own
-    # search, and trimctl driven by the model's table
+    # The model at 27 C, 1.62 V: its own search, and trimctl driven by its table
     fitted = model.fit(header, netlist, Path(directory) / "model", temp=trim.TRIM_TEMP,
                        vdd=trim.TRIM_VDD, corner=settings["corner"])
-    model_vrets = {code: fitted.vret(code) for code in trim.CODES}
-    vret_errors = {code: max(abs(model_vrets[code] - points[(pattern, code)].vret)
-                             for pattern in trim.PATTERNS) for code in trim.CODES}
     search = fitted.search()
     table = Path(directory) / "model_table.txt"
     fitted.write_table(table)
@@ -80,24 +65,15 @@ def main():
                       ctl["ctl_zero_keeps"] != int(search.zero_keeps),
                       ctl["ctl_seven_loses"] != int(search.seven_loses)))
 
-    print(trim.report(result))
+    for pattern in trim.PATTERNS:
+        value = points[(pattern, WEAKEST)]
+        print(f"vret_{pattern}_mv = {1e3 * value.vret:.2f}")
+        print(f"lost_{pattern} = {len(value.lost)}")
     print(f"weakest_fails = {weakest}")
-    print(f"table_code = {entry.code}")
-    print(f"table_lowest = {entry.lowest}")
-    print(f"table_clipped = {int(entry.clipped)}")
-    print(f"table_errors = {errors}")
-    for temp in TEMPERATURES:
-        lower = min(chip[(temp, pattern)] for pattern in trim.PATTERNS)
-        print(f"vret_chip_{temp}c_mv = {1e3 * lower:.2f}")
-        print(f"vret_footer_{temp}c_mv = {1e3 * alone[float(temp)]:.2f}")
-    print(f"footer_gap_mv = {1e3 * max(gaps.values()):.3f}")
-    for code in trim.CODES:
-        print(f"model_vret_{code}_mv = {1e3 * model_vrets[code]:.2f}")
-    print(f"model_vvss_error_mv = {1e3 * max(vret_errors.values()):.3f}")
     print(f"model_code = {search.code}")
     print(f"model_lowest = {search.lowest}")
     print(f"model_clipped = {int(search.clipped)}")
-    print(f"model_code_difference = {search.code - result.code}")
+    print(f"table_code = {entry.code}")
     for name, value in ctl.items():
         print(f"{name} = {value}")
     print(f"mismatches = {mismatches}")

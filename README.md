@@ -71,10 +71,10 @@ at the code of the committed trim table.
 |---|---|---|---|---|---|
 | Bits wrong, both patterns, code 7 (function_typ) | tt, 1.8 V, 27 C | 0 of 512 | 0 | extracted cell | CI |
 | Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at every point | 0 | extracted cell | CI |
-| Trimmed code / lowest keeping code of the corner chip, transistor search (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4 / 2, 3 / 1, 4 / 2, 7 / 5, 3 / 1, no clip | | extracted cell | CI (trim) |
+| Trimmed code / lowest keeping code of the corner chip, transistor search (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4 / 2, 3 / 1, 4 / 2, 7 / 5, 3 / 1, no clip | | extracted cell | CI (chip_search) |
 | Bits lost at code 0 over both patterns (weakest_code) | tt, ss, ff, sf, fs, 27 C, 1.62 V | 512, 314, 512, 512, 162 | at least 1 | extracted cell | CI (trim) |
-| Search against the trim table: code, lowest code, clip flag (own row) | five corners | 0 cases | 0 | extracted cell | CI (trim) |
-| VRET of the footer alone against the whole chip, table's code, 0, 27 and 70 C (own row) | tt, ss, ff, sf, fs | 0.04, 0.46, 0.27, 1.42, 0.33 mV | 2 mV | extracted cell | CI (trim) |
+| Search against the trim table: code, lowest code, clip flag (own row) | five corners | 0 cases | 0 | extracted cell | CI (chip_search) |
+| VRET of the footer alone against the whole chip, table's code, 0, 27 and 70 C (own row) | tt, ss, ff, sf, fs | 0.04, 0.46, 0.27, 1.42, 0.33 mV | 2 mV | extracted cell | CI (chip_search) |
 | VRET of the corner chip at the trimmed code | all 20 function points | 325 to 847 mV | | extracted cell | CI (macro_trim) |
 | VVSS at wake against the chip's sleeping operating point (sleep_settled) | all 20 function points | 0.00 to 0.45 mV | 10 mV | extracted cell | CI |
 | VVSS at the first clock edge, 20 ns after wake | all 20 function points | 0.0 to 0.1 mV | 50 mV (own row) | extracted cell | CI |
@@ -93,9 +93,9 @@ at the code of the committed trim table.
 | The same at 1.98 V, 40 samples, at the chip's VRET (before the footer-alone testbench) | tt, ss, ff, sf, fs, 1.98 V | 166.8, 167.3, 150.5, 184.4, 234.9 mV | 60 mV | extracted cell | `signoff sim signoff/madkeep.toml retention --at vdd=1.98 --samples 40 -j 6`, at ef61d48, recorded |
 | Sleep SVNM of the retention model against transistor N-curves of the nominal cell, VRET 0.1 to 0.5 V in 0.1 V steps (model_agreement) | tt, ss, ff, sf, fs, 1.62 V, 0 and 70 C | 0.6 to 6.6 mV (worst ss, 70 C) | 25 mV | model against extracted cell | CI (model) |
 | VRET of the model's footer balance against the footer alone, every code (own row model_footer) | tt, ss, ff, sf, fs, 1.62 V, 0 and 70 C | 2.06 to 4.03 mV | 10 mV | model against schematic footer | CI (model) |
-| VRET of the model against the corner chip's operating points, every code, both patterns (own row model_vvss) | tt, ss, ff, sf, fs, 27 C, 1.62 V | 4.93, 5.56, 4.92, 5.53, 4.02 mV | 10 mV | model against extracted cell | CI (trim) |
+| VRET of the model against the corner chip's operating points, every code, both patterns (own row model_vvss) | tt, ss, ff, sf, fs, 27 C, 1.62 V | 4.93, 5.56, 4.92, 5.53, 4.02 mV | 10 mV | model against extracted cell | CI (chip_search) |
 | trimctl's code, lowest code and flags against the model's own search, trimctl driven by the model's table (trim_search) | tt, ss, ff, sf, fs, 27 C, 1.62 V | 0 cases | 0 | RTL and model | CI (trim) |
-| Trimmed code of the model's search / of the transistor search | tt, ss, ff, sf, fs, 27 C, 1.62 V | 3 / 4, 3 / 3, 4 / 4, 7 / 7, 3 / 3 | printed | model, extracted cell | CI (trim) |
+| Trimmed code of the model's search / of the transistor search | tt, ss, ff, sf, fs, 27 C, 1.62 V | 3 / 4, 3 / 3, 4 / 4, 7 / 7, 3 / 3 | printed | model, extracted cell | CI (chip_search) |
 | Controller testbench failures / outputs unknown after reset (ctrl_bench, ctrl_reset) | Icarus | 0 / 0 | 0 / 0 | RTL | CI (ctrl) |
 | Routing violations / worst setup / worst hold slack, slow and fast Liberty, 5% derate (flow_violations, flow_setup, flow_hold) | sky130hd, 10 ns clock | 0 / 3.53 ns / 0.24 ns | 0 / 0 / 0 | routed netlist | CI (flow) |
 | Sleep current before and after trim | five corners at their own temperature, 1.62 and 1.98 V | 0.19 nA (ss, 0 C) to 1.09 uA (ff, 70 C); tt 8.31 and 19.05 nA after trim | | extracted cell | runs/sleep/sleep.md, at a4faa14 |
@@ -106,10 +106,13 @@ at the code of the committed trim table.
 The corner chip's trim is a committed design table, madkeep/trim_table.toml, written by
 runs/vret/trim_table.py from a committed tree: for each corner the trimmed code, the lowest
 keeping code, the clip flag, and VRET and lost bits at every code of the chip (seed 1, mismatch
-on, 27 C, 1.62 V). The trim testbench, benches/command/trim.py, runs the transistor search of
-each corner chip over all eight codes and both patterns, prints the bits lost at code 0 (row
-weakest_code) and its disagreements with the table (row trim_table), and holds the footer alone
-against the whole chip at the table's code at 0, 27 and 70 C (row footer_alone). Every other
+on, 27 C, 1.62 V). The chip_search testbench, benches/command/chip_search.py, runs the
+transistor search of each corner chip over all eight codes and both patterns, prints its
+disagreements with the table (row trim_table), and holds the footer alone against the whole
+chip at the table's code at 0, 27 and 70 C (row footer_alone). The trim testbench,
+benches/command/trim.py, solves the same chip at code 0 alone and prints the bits it loses
+(row weakest_code), then runs trimctl on the model's table (row trim_search); it is kept
+short because the planted footer fault reruns it at every corner. Every other
 testbench reads its corner's code from the table and simulates all else itself. The
 macro_trim testbench solves the corner chip's own sleeping operating point and runs the whole
 macro on that chip, and each retention sample solves its own footer alone at 0 and 70 C before
@@ -301,7 +304,7 @@ controller's code, lowest code and flags. A shorter wait is compiled in with
 | rtl/ | The trim controller, trimctl, in SystemVerilog |
 | layout/ | The bitcell and array layout script, the array's schematic for LVS and its generator, and the layout plot |
 | benches/ | ngspice testbenches; macro.sp, access.sp, include/macro_inputs.spice and include/pattern.spice are generated by scripts/gen_benches.py |
-| benches/command/ | Command testbenches: the trim search of the corner chip (trim), those that take its code from the trim table (macro_trim, sleep_trim, retention), the retention model against the transistors (model), the controller's (ctrl), and trimctl through the stock OpenROAD flow (flow) |
+| benches/command/ | Command testbenches: the trim search of the corner chip (chip_search), its weakest code and trimctl on the model (trim), those that take its code from the trim table (macro_trim, sleep_trim, retention), the retention model against the transistors (model), the controller's (ctrl), and trimctl through the stock OpenROAD flow (flow) |
 | benches/ctrl/ | Controller testbench, reset test, single-search top, macro model and its retention tables |
 | flow/ | The flow configuration, SDC and figure script of trimctl on sky130hd |
 | benches/unit/ | Unit testbenches of the column, the sense amplifier and its noise, outside CI |
