@@ -548,5 +548,55 @@ sleeping chip is judged (its stored sign with at least half of VRET across it, a
 operating point reached from the nodesets of its stored value, which for a barely bistable
 cell may land on the other state), and the model's loss probability from a linear Gaussian
 spread of the retention edge, which a 100-sample Monte Carlo of the model itself puts low in
-the tail (0.3% against about 1.5% at 0.239 V). The trim testbench prints the difference at
-every corner, and the trimmed codes of the macro stay those of the transistor search.
+the tail (0.3% against about 1.5% at 0.239 V). The chip_search testbench prints the difference
+at every corner, and the trimmed codes of the macro stay those of the transistor search.
+
+42. The allocator of ngspice, and a short trim testbench
+========================================================
+
+CI took 379.7 core-minutes at d7fd436, half of it in the 20 whole-macro transients. A 400 ns
+scratch run of the macro deck at tt (`perf record` on ngspice, deck of f290203) spent 19% of
+its samples in one loop, which walks a list of two-terminal records and stamps the difference
+of their node voltages: the load of the 16,940 extracted capacitors, stalled on fetching each
+record. The run held 2.76 GB for 3,984 transistors. A scratch deck of 1,000 transistors of one
+size held 796 MB with the kit's model file and 66 MB with a copy holding only the one binned
+card those devices use. ngspice copies the text of every binned card of a device (48 for
+nfet_01v8) with each device it expands; its expanded listing keeps only the card in use, but
+the memory stays taken, and the system allocator leaves the device and capacitor records
+scattered through it.
+
+make now runs every tool that signoff starts with jemalloc as its allocator (LD_PRELOAD), which
+keeps records of one size together. Side by side at tt, 1.8 V, 27 C, code 7, two runs sharing
+the machine (`signoff sim signoff/madkeep.toml macro --corner tt --samples 0` on a copy of the
+deck at f290203 that prints ngspice's full statistics), the transient took 392.5 s of analysis
+against 630.1 s with the system allocator: the same 24,654 Newton iterations and 5,440 time
+points, and a log identical but for ngspice's memory report. With six runs sharing the machine
+in CI the gain is smaller, because the runs contend for memory: macro_trim took 372 to 586 s a
+run (median 498 s) against 546 to 705 s (median 594 s) at d7fd436, and the whole CI 300.5
+core-minutes against 379.7 (clean-clone run of bb8f927, 57.1 minutes of wall time), with all
+1,240 figures of its values.csv equal to those of d7fd436. Against a checkout of 5217455 itself
+with the system allocator, both started together at tt while a CI run of six jobs held the
+machine, the present deck with jemalloc took 384.7 s of analysis against 940.7 s, 2.45 times
+faster, with every bit read in both (the present run ended after about 6.5 minutes, the old one
+ran on under the same CI load).
+
+No tolerance stands behind the iterations a point. A 150 ns scratch run of the write phase took
+5.2 Newton iterations a time point, and gmin 1e-12, device bypass off, abstol 1e-9 and vntol
+1e-3 each left its 3,782 iterations between 3,674 and 3,788; a relative tolerance of 2e-2 took
+517 time points in place of 722 at 5.7 iterations each. These were diagnostics, and none was
+adopted.
+
+The planted footer fault reruns row weakest_code at every corner, which reran the whole trim
+testbench: the transistor search of 16 whole-chip operating points, the chip at two more
+temperatures, the footer alone, the model's fit and trimctl, 17.9 core-minutes in the run of
+bb8f927. The trim testbench now solves the corner chip at code 0 alone, fits the model and runs
+trimctl, which its two locked rows need; the search, the footer alone and the model's VRET
+against the chip at every code went to a testbench of their own, chip_search. At ss the short
+testbench read 314 bits lost at code 0, as the search did, and with the fault applied to a copy
+of the project it read 0 at fs (`signoff sim signoff/madkeep.toml trim`, 45 s a run).
+
+In the clean-clone CI run of 54cfc3d the trim testbench took 4.2 core-minutes, the planted
+fault's rerun 6.8 and chip_search 16.0, against 15.9 and 17.9 for the whole trim testbench and
+its rerun at bb8f927; the run took 295.3 core-minutes and 52.5 minutes of wall time, with every
+figure of values.csv again equal to d7fd436. The 20 whole-macro transients still take 155.6
+core-minutes, so the budget of 200 stays out of reach with every row's runs kept.

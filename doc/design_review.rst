@@ -279,6 +279,10 @@ the proof costs.
        tolerance shown harmless at the points where the StrongARM first failed; the short
        testbenches govern their steps the same way (design notes 33 and 34). Trapezoidal
        integration and a looser truncation-error factor read bits wrong (design note 37).
+       Every tool that signoff starts runs with jemalloc as its allocator, which makes the
+       transient up to 1.6 times faster with the same output, and the planted footer fault
+       reruns a short trim testbench (design note 42). CI takes 295.3 core-minutes at 54cfc3d
+       against the plan's 200, which stays in signoff/pending after four attempts.
      - The cost table of the README, from the clean-clone run, and CI's printed core-minutes.
    * - D3
      - The planted replica fault reran a whole-macro transient in every CI.

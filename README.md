@@ -64,7 +64,7 @@ The table gives each figure against the specification's limit, with the corners 
 that made it. The bitcell is the extracted layout (capacitance only) in every testbench;
 the periphery, the footer and the wire loads outside the array are schematic. "CI" is
 `signoff run signoff/madkeep.toml` as `make test` calls it, on a clean clone of commit
-d7fd436, which met every row of the configuration. The function rows run the whole macro on the corner chip itself (mismatch seed 1),
+54cfc3d, which met every row of the configuration. The function rows run the whole macro on the corner chip itself (mismatch seed 1),
 at the code of the committed trim table.
 
 | Figure | Condition | Value | Limit | Netlist | Run |
@@ -146,8 +146,8 @@ fault (tests/faults/bitcell_read_gate_open.patch) by LVS.
 ## 5. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the PDK, ngspice, Magic, KLayout,
-Netgen, Icarus Verilog, signoff, and OpenROAD-flow-scripts (at $FLOW_HOME, with OpenROAD and
-Yosys) installed:
+Netgen, Icarus Verilog, jemalloc (Debian's libjemalloc2), signoff, and OpenROAD-flow-scripts
+(at $FLOW_HOME, with OpenROAD and Yosys) installed:
 
 | Command | What it does |
 |---|---|
@@ -155,64 +155,73 @@ Yosys) installed:
 | `make test` | The same set-up, then pytest, `signoff run` whole on each configuration in signoff/, and signoff/pending |
 
 CI (.ci/run) installs missing system tools and calls `make test`. Python packages are pinned
-in requirements.txt and installed into build/venv.
+in requirements.txt and installed into build/venv. Both make targets start signoff with
+jemalloc as the memory allocator of every tool it runs (LD_PRELOAD), which makes the
+whole-macro transient up to 1.6 times faster with the same output (design note 42); make
+stops if the library is missing.
 
 signoff is a tool this project needs: it holds every figure to the specification's limits
 in signoff/madkeep.limits.toml and signoff/bitcell.limits.toml. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the parts of the specification that are not built yet.
 
-A run of .ci/run on a clean clone of commit d7fd436 with an empty HOME, on an 8-core, 24 GB
-machine, took 71.9 minutes of wall time and 379.7 core-minutes (372.2 user, 7.5 system,
+A run of .ci/run on a clean clone of commit 54cfc3d with an empty HOME, on an 8-core, 24 GB
+machine, took 52.5 minutes of wall time and 295.3 core-minutes (283.9 user, 11.4 system,
 children included, as .ci/run prints them), with signoff run at six parallel jobs, the number
-that memory allows for whole-macro transients of 2.8 GB. It ended SIGNOFF PASS for both
+that memory allows for whole-macro transients of 2.9 GB. It ended SIGNOFF PASS for both
 signoff/bitcell.toml and signoff/madkeep.toml, every row met and the three planted faults of
-madkeep caught. Earlier clean-clone runs, before the model, the controller and the flow, took
-268.3 and 293.7 core-minutes (eac3e0f, 7daa87c), and the run before the testbenches were made
-to stand alone 393 (5217455). The budget of the plan is 200 core-minutes with the model and the
-controller, which three recorded attempts on the cost (design notes 33, 34 and 37) have not
-reached.
+madkeep caught, with every figure of its values.csv equal to the run of d7fd436 (379.7
+core-minutes, 71.9 minutes). Earlier clean-clone runs, before the model, the controller and
+the flow, took 268.3 and 293.7 core-minutes (eac3e0f, 7daa87c), and the run before the
+testbenches were made to stand alone 393 (5217455). The budget of the plan is 200 core-minutes
+with the model and the controller. Four recorded attempts on the cost (design notes 33, 34, 37
+and 42) have not reached it, and it stands in signoff/pending.
 
-The table gives the cost of every testbench in the run of d7fd436, from its run folders
+The table gives the cost of every testbench in the run of 54cfc3d, from its run folders
 (`python3 scripts/run_cost.py build/signoff/madkeep`). A run's seconds are the span of the
 change times of its folder's files, each run being one ngspice thread at a time with six runs
 sharing the machine (the flow uses two cores). The bitcell configuration, pytest and the layout
-take about one core-minute more.
+take about three core-minutes more.
 
 | Testbench | Rows | Runs | Seconds a run, median (range) | Core-minutes |
 |---|---|---|---|---|
-| macro_trim | function, sleep_settled, wake_vvss | 20 | 594 (546 to 695) | 199.1 |
-| readpath | read_margin, read_margin_vref_lo, read_margin_vref_hi, read_swing | 160 | 16 (11 to 24) | 44.1 |
-| trim | weakest_code, trim_table, footer_alone, model_vvss, trim_search | 5 | 274 (193 to 472) | 26.5 |
-| trim, planted footer fault | weakest_code | 5 | 217 (203 to 607) | 27.1 |
-| retention | retention_svnm | 200 | 7 (5 to 12) | 25.4 |
-| write | write_time, write_bump | 81 | 11 (7 to 19) | 15.2 |
-| macro | function_typ | 1 | 521 | 8.7 |
-| model | model_agreement, model_footer | 10 | 38 (32 to 46) | 6.3 |
-| ncurve | hold_svnm | 200 | 2 (1 to 3) | 5.7 |
-| access, planted replica fault | read_access | 2 | 156 (155 to 157) | 5.2 |
-| access | read_access | 2 | 145 (140 to 150) | 4.8 |
-| sleep_pattern | sleep_data_spread | 2 | 135 (121 to 148) | 4.5 |
-| flow | flow_violations, flow_setup, flow_hold | 1 | 136 | 2.3 (wall time) |
-| sleep_trim | sleep_current | 1 | 104 | 1.7 |
-| ctrl, and its planted fault | ctrl_bench, ctrl_reset | 1 + 1 | 8 and 9 | 0.3 |
-| all | | 692 | | 376.9 |
+| macro_trim | function, sleep_settled, wake_vvss | 20 | 460 (416 to 584) | 155.6 |
+| readpath | read_margin, read_margin_vref_lo, read_margin_vref_hi, read_swing | 160 | 13 (8 to 21) | 34.1 |
+| retention | retention_svnm | 200 | 7 (5 to 13) | 27.3 |
+| chip_search | trim_table, footer_alone, model_vvss | 5 | 126 (102 to 319) | 16.0 |
+| write | write_time, write_bump | 81 | 9 (6 to 15) | 12.9 |
+| macro | function_typ | 1 | 440 | 7.3 |
+| ncurve | hold_svnm | 200 | 2 (1 to 3) | 7.1 |
+| model | model_agreement, model_footer | 10 | 42 (35 to 50) | 7.0 |
+| trim, planted footer fault | weakest_code | 5 | 44 (37 to 228) | 6.8 |
+| trim | weakest_code, trim_search | 5 | 48 (42 to 71) | 4.2 |
+| access, planted replica fault | read_access | 2 | 114 (112 to 116) | 3.8 |
+| access | read_access | 2 | 109 (108 to 110) | 3.6 |
+| sleep_pattern | sleep_data_spread | 2 | 102 (90 to 115) | 3.4 |
+| flow | flow_violations, flow_setup, flow_hold | 1 | 141 | 2.4 (wall time) |
+| sleep_trim | sleep_current | 1 | 32 | 0.5 |
+| ctrl, and its planted fault | ctrl_bench, ctrl_reset | 1 + 1 | 8 and 8 | 0.2 |
+| all | | 697 | | 292.2 |
 
-Every testbench took longer than in the run of eac3e0f (macro_trim 594 s against 482 s a run),
-because the trim testbench's model fits, the flow and the planted footer fault now share the
-machine with the whole-macro transients.
+Against the run of d7fd436, jemalloc took macro_trim from 199.1 to 155.6 core-minutes,
+readpath from 44.1 to 34.1 and sleep_trim from 1.7 to 0.5, and the short trim testbench took
+the planted footer fault's rerun from 27.1 to 6.8 (design note 42). retention and ncurve, whose
+runs are mostly ngspice's start and a small DC sweep, did not gain.
 
-The whole-macro transient is most of the cost. A macro_trim run spends about 15 s on the
-corner chip's sleeping operating point and the rest on the transient: about 5 s to the first
-time step, 32 write cycles of about 46 time points and 32 read cycles of about 83, two 20 ms
-sleeps, 4.7 Newton iterations a point on 21,809 equations, with about 19% of the points
-rejected by the truncation-error control (design notes 33 and 37, scratch runs at tt, code 7).
-Each run holds 2.8 GB, and six at once slow one another: the same transient took 430 to 465 s
-of analysis with four or five such runs sharing the machine and about 15 minutes with seven.
+The whole-macro transient is most of the cost. A macro_trim run spends about 20 s on the
+corner chip's sleeping operating point, about 14 s reading the netlist, and the rest on the
+transient: about 5 s to the first time step, 32 write cycles of about 46 time points and 32
+read cycles of about 83, two 20 ms sleeps, 4.5 Newton iterations a point on 21,809 equations,
+with about 19% of the points rejected by the truncation-error control (design notes 33, 37 and
+42, scratch runs at tt, code 7). No tolerance setting stands behind the iterations a point
+(design note 42). Each run holds 2.9 GB, and six at once slow one another through memory: the
+transient took 392 s of analysis at tt, 1.8 V with two runs sharing the machine, and 390 to
+559 s (median 436 s) in the macro_trim runs of this CI.
 
-A 2-core machine runs two jobs at a time, so the run of d7fd436 would take it about 190
-minutes, over CI's 120. Fewer runs sharing the memory should make each run somewhat faster
-there, but that was not measured.
+A 2-core machine runs two jobs at a time. At this table's core-minutes it would take about 148
+minutes, over CI's 120; with two runs sharing the memory each run is faster (392 s of
+analysis against a median of 436 s here), so about 135 to 148 minutes. That is an estimate
+from this table, not a run on such a machine.
 
 ## 6. Trim controller
 
