@@ -112,7 +112,8 @@ what the design now does about it.
      - A retention edge at codes 3 to 5 leaves too little clamp range for the 70 C guard.
      - The guard is budgeted in millivolts: the 70 C rise of VVSS plus the VRET needed for
        60 mV of SVNM. The guard table follows from runs/vret and the model.
-     - runs/vret (27 C and 70 C); guard table pending with the model and trimctl.
+     - runs/vret (27 C and 70 C); a test that holds every guard entry against the trim
+       table's VRET at every corner; trimctl's guard in row ctrl_bench.
    * - 3
      - Re-trimming for each mismatch sample gives every weak sample a stronger clamp and hides
        it from the retention row.
