@@ -171,7 +171,9 @@ children included, as .ci/run prints them), with signoff run at six parallel job
 that memory allows for whole-macro transients of 2.9 GB. It ended SIGNOFF PASS for both
 signoff/bitcell.toml and signoff/madkeep.toml, every row met and the three planted faults of
 madkeep caught, with every figure of its values.csv equal to the run of d7fd436 (379.7
-core-minutes, 71.9 minutes). Earlier clean-clone runs, before the model, the controller and
+core-minutes, 71.9 minutes). A second clean-clone run, of 3450326, which changed documents
+only, took 284.5 core-minutes and 50.6 minutes with the same figures (macro_trim 153.1
+core-minutes). Earlier clean-clone runs, before the model, the controller and
 the flow, took 268.3 and 293.7 core-minutes (eac3e0f, 7daa87c), and the run before the
 testbenches were made to stand alone 393 (5217455). The budget of the plan is 200 core-minutes
 with the model and the controller. Four recorded attempts on the cost (design notes 33, 34, 37
