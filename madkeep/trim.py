@@ -470,14 +470,20 @@ def guarded(lowest, table=GUARD_CODES):
     return min(target, 7), target > 7
 
 
-def decide(points, table=GUARD_CODES, strict=True):
-    """Search result; an unresolved point fails unless strict is False."""
-    codes = sorted({code for _, code in points})
+def require_resolved(points):
+    """Fail on the first point, keyed by (pattern, code), that is not resolved."""
     for (pattern, code), value in points.items():
-        if strict and not value.resolved:
+        if not value.resolved:
             how = ("came from ngspice's transient fallback" if value.fallback else
                    f"residual {value.residual_pa:.3g} pA against footer {value.footer_pa:.3g} pA")
             raise TrimError(f"{pattern} code {code} is unresolved: {how}")
+
+
+def decide(points, table=GUARD_CODES, strict=True):
+    """Search result; an unresolved point fails unless strict is False."""
+    codes = sorted({code for _, code in points})
+    if strict:
+        require_resolved(points)
     keeps = {code: all(not points[(pattern, code)].lost for pattern in PATTERNS
                        if (pattern, code) in points) for code in codes}
     lowest = lowest_keeping(keeps)

@@ -45,12 +45,7 @@ def main():
     # The weakest code, both patterns, at 27 C, 1.62 V
     points = trim.solve(header, netlist, trim.TRIM_TEMP, trim.TRIM_VDD, (WEAKEST,),
                         workdir=directory, name="weakest", stop=False)
-    for pattern in trim.PATTERNS:
-        value = points[(pattern, WEAKEST)]
-        if not value.resolved:
-            how = ("came from ngspice's transient fallback" if value.fallback else
-                   f"residual {value.residual_pa:.3g} pA against footer {value.footer_pa:.3g} pA")
-            raise trim.TrimError(f"{pattern} code {WEAKEST} is unresolved: {how}")
+    trim.require_resolved(points)
     weakest = sum(len(points[(pattern, WEAKEST)].lost) for pattern in trim.PATTERNS)
 
     # The model at 27 C, 1.62 V: its own search, and trimctl driven by its table
