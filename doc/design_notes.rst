@@ -566,13 +566,14 @@ the memory stays taken, and the system allocator leaves the device and capacitor
 scattered through it.
 
 make now runs every tool that signoff starts with jemalloc as its allocator (LD_PRELOAD), which
-keeps records of one size together. Side by side at tt, 1.8 V, 27 C, code 7, two runs sharing
-the machine (`signoff sim signoff/madkeep.toml macro --corner tt --samples 0` on a copy of the
-deck at f290203 that prints ngspice's full statistics), the transient took 392.5 s of analysis
-against 630.1 s with the system allocator: the same 24,654 Newton iterations and 5,440 time
-points, and a log identical but for ngspice's memory report. With six runs sharing the machine
-in CI the gain is smaller, because the runs contend for memory: macro_trim took 372 to 586 s a
-run (median 498 s) against 546 to 705 s (median 594 s) at d7fd436, and the whole CI 300.5
+keeps records of one size together. Every run in this note simulates the extracted bitcell with
+the schematic periphery. Side by side at tt, 1.8 V, 27 C, code 7, two runs sharing the machine
+(`signoff sim signoff/madkeep.toml macro --corner tt --samples 0` on a copy of the deck at
+f290203 that prints ngspice's full statistics), the transient took 392.5 s of analysis against
+630.1 s with the system allocator: the same 24,654 Newton iterations and 5,440 time points, and
+a log identical but for ngspice's memory report. With six runs sharing the machine in CI the
+gain is smaller, because the runs contend for memory: macro_trim took 372 to 586 s a run
+(median 498 s) against 546 to 705 s (median 594 s) at d7fd436, and the whole CI 300.5
 core-minutes against 379.7 (clean-clone run of bb8f927, 57.1 minutes of wall time), with all
 1,240 figures of its values.csv equal to those of d7fd436. Against a checkout of 5217455 itself
 with the system allocator, both started together at tt while a CI run of six jobs held the
