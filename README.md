@@ -173,7 +173,10 @@ signoff/bitcell.toml and signoff/madkeep.toml, every row met and the three plant
 madkeep caught, with every figure of its values.csv equal to the run of d7fd436 (379.7
 core-minutes, 71.9 minutes). A second clean-clone run, of 3450326, which changed documents
 only, took 284.5 core-minutes and 50.6 minutes with the same figures (macro_trim 153.1
-core-minutes). Earlier clean-clone runs, before the model, the controller and
+core-minutes), and a third, of 985a82a, which moved one check into a shared helper, 323.4
+core-minutes and 58.3 minutes, again with the same figures. Runs of the same testbenches
+spread by about 10%, most of it in readpath (31.2 to 47.4 core-minutes), whose short runs slow
+down when they share the machine with the whole-macro transients. Earlier clean-clone runs, before the model, the controller and
 the flow, took 268.3 and 293.7 core-minutes (eac3e0f, 7daa87c), and the run before the
 testbenches were made to stand alone 393 (5217455). The budget of the plan is 200 core-minutes
 with the model and the controller. Four recorded attempts on the cost (design notes 33, 34, 37
