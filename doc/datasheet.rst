@@ -199,7 +199,7 @@ array. trimctl performs it as follows.
    a + j is odd.
 4. Assert sleep for 20 ms. VVSS settles within 10 mV in at most 4.3 ms at 27 C (ss, the
    retention model, benches/ctrl/tables/ss.txt), so the wait is more than twice the slowest
-   settling.
+   settling. The wait covers the settling of VVSS only (see 6.3).
 5. Release sleep, wait at least 20 ns, and read all 16 words. Any wrong bit fails the code.
 6. Repeat steps 3 to 5 with the inverse pattern.
 7. If the code kept every bit of both patterns and is above 0, step down one code and go to
@@ -234,7 +234,11 @@ seven_loses   Code 7 lost a bit; the part cannot retain at any code
 
 In simulation each corner's chip is the array drawn once with mismatch seed 1. The table gives
 its transistor search, committed as madkeep/trim_table.toml by runs/vret/trim_table.py, with
-VRET at every code (schematic footer, extracted cell, 27 C, 1.62 V).
+VRET at every code (schematic footer, extracted cell, 27 C, 1.62 V). Each code of the table is
+decided at the operating point of the sleeping chip, which only a sleep of unlimited length
+reaches. A cell below its retention edge can keep its bit through the 20 ms sleep of 6.1 at
+27 C, so the search of 6.1 can pass a lower code than the table. On the fs corner chip that
+search finds no failing code and raises zero_keeps.
 
 .. include:: trim_values.rst
 

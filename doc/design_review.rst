@@ -310,3 +310,9 @@ the proof costs.
      - The macro transient of row function runs on the corner chip itself, chip seed and
        mismatch on (design note 32).
      - Rows function and sleep_settled.
+   * - D7
+     - The trim table and code-0 losses, called the 20 ms search, are sleeping operating
+       points; the fs chip keeps every bit through 20 ms at code 0.
+     - low
+     - Named as operating points; the datasheet states the difference.
+     - Datasheet, Trim (6.1, 6.3).

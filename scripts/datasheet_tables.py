@@ -54,7 +54,7 @@ ELECTRICAL = [
     ("read_swing", "Bitline swing past vref at sense enable, 40 samples",
      "ss and ff, 0 and 70 C", "awake", CELL),
     ("weakest_code", "Bits lost at code 0, corner chip", "every corner, 1.62 V, 27 C",
-     "search", CELL),
+     "operating point", CELL),
     ("footer_alone", "VRET of the footer alone against the whole chip",
      "every corner, 1.62 V, 0, 27 and 70 C", "after", CELL),
     ("model_agreement", "Model sleep SVNM against transistor N-curves, largest error",

@@ -71,8 +71,8 @@ at the code of the committed trim table.
 |---|---|---|---|---|---|
 | Bits wrong, both patterns, code 7 (function_typ) | tt, 1.8 V, 27 C | 0 of 512 | 0 | extracted cell | CI |
 | Bits wrong, both patterns, trimmed code (function) | five corners, 1.62 and 1.98 V, 0 and 70 C | 0 at every point | 0 | extracted cell | CI |
-| Trimmed code / lowest keeping code of the corner chip, transistor search (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4 / 2, 3 / 1, 4 / 2, 7 / 5, 3 / 1, no clip | | extracted cell | CI (chip_search) |
-| Bits lost at code 0 over both patterns (weakest_code) | tt, ss, ff, sf, fs, 27 C, 1.62 V | 512, 314, 512, 512, 162 | at least 1 | extracted cell | CI (trim) |
+| Trimmed code / lowest keeping code of the corner chip, operating points of the sleeping chip (27 C, 1.62 V) | tt, ss, ff, sf, fs | 4 / 2, 3 / 1, 4 / 2, 7 / 5, 3 / 1, no clip | | extracted cell | CI (chip_search) |
+| Bits lost at code 0 over both patterns, operating point of the sleeping chip (weakest_code) | tt, ss, ff, sf, fs, 27 C, 1.62 V | 512, 314, 512, 512, 162 | at least 1 | extracted cell | CI (trim) |
 | Search against the trim table: code, lowest code, clip flag (own row) | five corners | 0 cases | 0 | extracted cell | CI (chip_search) |
 | VRET of the footer alone against the whole chip, table's code, 0, 27 and 70 C (own row) | tt, ss, ff, sf, fs | 0.04, 0.46, 0.27, 1.42, 0.33 mV | 2 mV | extracted cell | CI (chip_search) |
 | VRET of the corner chip at the trimmed code | all 20 function points | 325 to 847 mV | | extracted cell | CI (macro_trim) |
